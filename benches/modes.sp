@@ -1,0 +1,225 @@
+* belcross mode table of the ring at its quiet operating point
+
+* SUPPLY AND PINS
+vsup vdd 0 {vdd}
+iiref vdd iref dc 200u
+riref vdd iref 1meg
+ven en_drive 0 {vdd}
+ren en_drive en 100
+vvtune vtune_drive 0 0.2
+rvtune vtune_drive vtune 1k
+vband1 band1_drive 0 0
+rband1 band1_drive band1 1k
+vband0 band0_drive 0 0
+rband0 band0_drive band0 1k
+
+* RING
+* The ring's netlist repeated with a zero-volt sense source in each core
+* port, so the current that the cores return in each pattern is read apart
+* from the passive network's.
+xbias iref en vbn vtail vgn vch pulse_b vdd 0 ring_bias
+vsense_a0 a0 core_a0 0
+vsense_b3 b3 core_b3 0
+xcore0 core_a0 core_b3 tail0 vtail vgn pulse_b vdd 0 core_pair
+xvar0 a0 b3 vtune vch pulse_b vdd 0 varactor_pair
+xbank0 a0 b3 band1 band0 vdd 0 band_bank
+vsense_a1 a1 core_a1 0
+vsense_b0 b0 core_b0 0
+xcore1 core_a1 core_b0 tail1 vtail vgn pulse_b vdd 0 core_pair
+xvar1 a1 b0 vtune vch pulse_b vdd 0 varactor_pair
+xbank1 a1 b0 band1 band0 vdd 0 band_bank
+vsense_a2 a2 core_a2 0
+vsense_b1 b1 core_b1 0
+xcore2 core_a2 core_b1 tail2 vtail vgn pulse_b vdd 0 core_pair
+xvar2 a2 b1 vtune vch pulse_b vdd 0 varactor_pair
+xbank2 a2 b1 band1 band0 vdd 0 band_bank
+vsense_a3 a3 core_a3 0
+vsense_b2 b2 core_b2 0
+xcore3 core_a3 core_b2 tail3 vtail vgn pulse_b vdd 0 core_pair
+xvar3 a3 b2 vtune vch pulse_b vdd 0 varactor_pair
+xbank3 a3 b2 band1 band0 vdd 0 band_bank
+xdamp0 m0 0 mode_damper
+xdamp1 m1 0 mode_damper
+xdamp2 m2 0 mode_damper
+xdamp3 m3 0 mode_damper
+xstar_a0 a0 sa0 0 corner_star
+xstar_a1 a1 sa1 0 corner_star
+xstar_a2 a2 sa2 0 corner_star
+xstar_a3 a3 sa3 0 corner_star
+xstar_b0 b0 sb0 0 corner_star
+xstar_b1 b1 sb1 0 corner_star
+xstar_b2 b2 sb2 0 corner_star
+xstar_b3 b3 sb3 0 corner_star
+xtank a0 b0 a1 b1 a2 b2 a3 b3 m0 m1 m2 m3 sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3 loop_p loop_n loop_ct 0 tank
+cw_vtail vtail 0 40f
+cw_vgn vgn 0 40f
+cw_vch vch 0 40f
+cw_pulse_b pulse_b 0 40f
+cw_m0 m0 0 5f
+cw_m1 m1 0 5f
+cw_m2 m2 0 5f
+cw_m3 m3 0 5f
+cw_sa0 sa0 0 5f
+cw_sa1 sa1 0 5f
+cw_sa2 sa2 0 5f
+cw_sa3 sa3 0 5f
+cw_sb0 sb0 0 5f
+cw_sb1 sb1 0 5f
+cw_sb2 sb2 0 5f
+cw_sb3 sb3 0 5f
+
+* LOADS
+xdet0 vdd 0 a0 b0 detector_dummy
+xdet1 vdd 0 a1 b1 detector_dummy
+xdet2 vdd 0 a2 b2 detector_dummy
+xdet3 vdd 0 a3 b3 detector_dummy
+xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
+cclk_p clk_p 0 50f
+cclk_n clk_n 0 50f
+cvbn vbn 0 2.5p
+
+* PATTERN DRIVE
+* Unit currents into the eight slab ends. Their phases are set per pattern.
+idrive_a0 0 a0 dc 0 ac 1 0
+idrive_b0 0 b0 dc 0 ac 1 0
+idrive_a1 0 a1 dc 0 ac 1 0
+idrive_b1 0 b1 dc 0 ac 1 0
+idrive_a2 0 a2 dc 0 ac 1 0
+idrive_b2 0 b2 dc 0 ac 1 0
+idrive_a3 0 a3 dc 0 ac 1 0
+idrive_b3 0 b3 dc 0 ac 1 0
+
+.save all
+
+.control
+set num_threads=1
+op
+let vdd_level = v(vdd)
+set vdd_text = "$&vdd_level"
+set margin_low = 100
+set ad_low = 100
+echo "mode table: f in MHz, a is the cores' negative conductance over the passive ring's, in the mode's pattern"
+
+foreach band1_bit 0 1
+  foreach band0_bit 0 1
+    foreach vtune_value 0.2 1.6
+      let band1_level = $band1_bit * $vdd_text
+      let band0_level = $band0_bit * $vdd_text
+      alter vband1 dc = $&band1_level
+      alter vband0 dc = $&band0_level
+      alter vvtune dc = $vtune_value
+
+      * PATTERNS
+      * Phase of slab k's A end is step*k and of its B end step*k + offset.
+      foreach pattern 1 2 3 4
+        if $pattern = 1
+          set pattern_name = desired
+          let step = 0
+          let offset = 180
+          set low_hz = 1.8e9
+          set high_hz = 4.4e9
+        end
+        if $pattern = 2
+          set pattern_name = quadrature
+          let step = 90
+          let offset = 180
+          set low_hz = 1.8e9
+          set high_hz = 4.4e9
+        end
+        if $pattern = 3
+          set pattern_name = alternate
+          let step = 180
+          let offset = 0
+          set low_hz = 0.8e9
+          set high_hz = 2.3e9
+        end
+        if $pattern = 4
+          set pattern_name = cross
+          let step = 90
+          let offset = 0
+          set low_hz = 0.8e9
+          set high_hz = 2.3e9
+        end
+        set step_text = "$&step"
+        set offset_text = "$&offset"
+        foreach k 0 1 2 3
+          let phase_a = $step_text * $k
+          let phase_b = $step_text * $k + $offset_text
+          alter idrive_a$k acphase = $&phase_a
+          alter idrive_b$k acphase = $&phase_b
+        end
+        ac lin 1851 0.8g 4.5g
+
+        * PATTERN ADMITTANCE
+        * Currents and voltages are projected on the pattern. The resonance is
+        * where the whole ring's susceptance rises through zero, and the
+        * passive conductance is the whole ring's less the cores'.
+        let volts = 0
+        let core = 0
+        foreach k 0 1 2 3
+          let angle_a = ($step_text * $k) * pi / 180
+          let angle_b = ($step_text * $k + $offset_text) * pi / 180
+          let weight_a = cos(angle_a) - j(sin(angle_a))
+          let weight_b = cos(angle_b) - j(sin(angle_b))
+          let volts = volts + weight_a * v(a$k) + weight_b * v(b$k)
+          let core = core + weight_a * i(vsense_a$k) + weight_b * i(vsense_b$k)
+        end
+        let susceptance = imag(8 / volts)
+        let total_g = real(8 / volts)
+        let core_g = real(core / volts)
+        let f_mode = -1
+        meas ac f_mode when susceptance=0 rise=1 from=$low_hz to=$high_hz > /dev/null
+        if f_mode <= 0
+          echo "error: no $pattern_name resonance at code $band1_bit$band0_bit vtune $vtune_value"
+          quit 1
+        end
+        let g_total = 0
+        let g_core = 0
+        meas ac g_total find total_g at=$&f_mode > /dev/null
+        meas ac g_core find core_g at=$&f_mode > /dev/null
+        let g_passive = g_total - g_core
+        if g_passive <= 0
+          echo "error: no passive loss in the $pattern_name pattern at code $band1_bit$band0_bit vtune $vtune_value"
+          quit 1
+        end
+        let gain = -g_core / g_passive
+        let f_mhz = f_mode / 1e6
+        let need_ms = g_passive * 1e3
+        echo "mode $pattern_name code $band1_bit$band0_bit vtune $vtune_value f_mhz $&f_mhz need_ms $&need_ms a $&gain"
+
+        * MODE RULE
+        if $pattern = 1
+          set ad_text = "$&gain"
+          let ad_low_value = $ad_low
+          if gain < ad_low_value
+            set ad_low = "$&gain"
+          end
+        else
+          let a_d = $ad_text
+          let first = 1 - gain
+          let limit = 1.6 * a_d / (a_d + 1)
+          if 0.35 * a_d < limit
+            let limit = 0.35 * a_d
+          end
+          let second = limit - gain
+          let margin = first
+          if second > first
+            let margin = second
+          end
+          let margin_low_value = $margin_low
+          if margin < margin_low_value
+            set margin_low = "$&margin"
+          end
+        end
+        destroy all
+      end
+    end
+  end
+end
+
+echo "mode_margin = $margin_low"
+echo "ad_min = $ad_low"
+quit 0
+.endc
+
+.end

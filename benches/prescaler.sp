@@ -1,0 +1,139 @@
+* prescaler: loop EMF through cml_buffer, two cml_divider, cml_to_cmos and two tspc_divider to div_clk
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vaux vdda 0 {vdd}
+
+* BIAS LINE
+iref vdda vbn 200u
+rref vdda vbn 1meg
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.045 pd=25.8 ps=27.09
+
+* ENABLE
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+
+* PICK-UP LOOP
+* Each half of the loop is its EMF behind 0.5 nH and 0.525 ohm, returned to the
+* buffer's centre-tap bias. The sine starts at zero, so the chain leaves its
+* operating point by itself.
+vemfp emfp ct sin(0 0.075 2e9)
+rloopp emfp loopp 0.525
+lloopp loopp inp 0.5n
+vemfn emfn ct sin(0 -0.075 2e9)
+rloopn emfn loopn 0.525
+lloopn loopn inn 0.5n
+
+* CHAIN
+xbuffer vdd 0 vbn inp inn ct clk_p clk_n cml_buffer
+xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
+xdiv2 vdd 0 vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
+xconvert vdd 0 vbn en div2_p div2_n cmos4 cml_to_cmos
+xtspc1 vdd 0 cmos4 cmos8 tspc_divider
+xtspc2 vdd 0 cmos8 div_clk tspc_divider
+
+* PIN LOADS
+cpin_p clk_p 0 50f
+cpin_n clk_n 0 50f
+cpin_div div_clk 0 50f
+ccounter div_clk 0 10f
+
+.save v(clk_p) v(clk_n) v(div_clk) v(vdd) i(vsup)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+foreach mhz 2000 2250 2500 2750 3000
+  echo "run at $mhz MHz"
+  let fhz = $mhz * 1e6
+  alter @vemfp[sin] = [ 0 0.075 $&fhz ]
+  alter @vemfn[sin] = [ 0 -0.075 $&fhz ]
+
+  * The first 24 carrier cycles hold the start from the operating point and
+  * are not saved. The 84 saved cycles hold at least four whole div_clk periods.
+  let tstart = 24 / fhz
+  let tstop = 108 / fhz
+  tran 1p $&tstop $&tstart 4p
+  let points = 1e12 / fhz
+  set points = "$&points"
+  set frequency = "$&fhz"
+
+  * SUPPLY CURRENT
+  let iavg = 1
+  meas tran iavg avg i(vsup)
+  if iavg < 0
+    let idd_ma = -1000 * iavg
+    echo "idd_ma = $&idd_ma"
+  else
+    echo "supply current not measured at $mhz MHz"
+    set failed
+  end
+
+  * DIVIDE RATIO
+  let half = vecmax(v(vdd)) / 2
+  let cycles_min = 1e30
+  let cycles_max = 0
+  let found = 0
+  foreach edge 1 2 3 4 5
+    let tedge = -1
+    meas tran tedge when v(div_clk)=$&half rise=$edge
+    if tedge > 0
+      if found > 0
+        let cycles = (tedge - tlast) * fhz
+        if cycles < cycles_min
+          let cycles_min = cycles
+        end
+        if cycles > cycles_max
+          let cycles_max = cycles
+        end
+      end
+      let tlast = tedge
+      let found = found + 1
+    end
+  end
+  if found = 5
+    echo "div_cycles_min = $&cycles_min"
+    echo "div_cycles_max = $&cycles_max"
+  else
+    echo "only $&found div_clk rising edges at $mhz MHz"
+    set failed
+  end
+
+  wrdata prescaler_{$mhz}.dat v(clk_p,clk_n) v(div_clk)
+
+  * LOWEST CARRIER SWING
+  * The saved carrier is read on a 1 ps grid and the smallest peak-to-peak
+  * of its 83 whole cycles is kept.
+  let diff = v(clk_p) - v(clk_n)
+  linearize diff
+  let total = length(diff)
+  let lowest = 1e30
+  let cycle = 0
+  while cycle < 83
+    let first = floor(cycle * $points)
+    let last = floor((cycle + 1) * $points)
+    if last < total
+      let swing = vecmax(diff[$&first,$&last]) - vecmin(diff[$&first,$&last])
+      if swing < lowest
+        let lowest = swing
+      end
+    end
+    let cycle = cycle + 1
+  end
+  if lowest < 1e30
+    echo "clk_vpp = $&lowest"
+  else
+    echo "carrier swing not measured at $mhz MHz"
+    set failed
+  end
+  destroy all
+end
+
+if $?failed
+  quit 1
+end
+.endc
+
+.end

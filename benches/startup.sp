@@ -1,0 +1,176 @@
+* startup: enable step, seeded parasitic starts and the settled reference
+.include "$ROOT/spice/ring.sp"
+
+* KLU breaks .noise, so the kick sizing runs on the sparse solver.
+.options sparse
+.param code1=1 code0=1 vtune_v=0.2 en_delay=5n en_level=0
+.param seed_c=0 seed_a0=0 seed_b0=0 seed_a1=0 seed_b1=0 seed_a2=0 seed_b2=0 seed_a3=0 seed_b3=0
+.param kick_sigma=0
+
+* SUPPLIES AND REFERENCE
+vdd vdd 0 {vdd}
+iiref vdd iref dc 200u
+riref vdd iref 1meg
+
+* CONTROLS
+* en steps at en_delay with a 100 ps edge through 100 ohm; en_level=1 holds it high from the start.
+ven en_src 0 pulse({en_level*vdd} {vdd} {en_delay} 100p 100p 1 2)
+ren en_src en 100
+vtune vtune_src 0 {vtune_v}
+rtune vtune_src vtune 1k
+vband1 band1 0 {code1*vdd}
+vband0 band0 0 {code0*vdd}
+vtest test_en 0 0
+
+.include "$ROOT/benches/settled_start.inc"
+
+* RING AND ITS LOADS
+xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
+xdet vdd 0 vbn test_en a0 b0 det_out peak_detector
+cpin_det det_out 0 5p
+rpin_det det_out 0 1meg
+xdummy1 vdd 0 a1 b1 detector_dummy
+xdummy2 vdd 0 a2 b2 detector_dummy
+xdummy3 vdd 0 a3 b3 detector_dummy
+xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
+cpin_p clk_p 0 50f
+cpin_n clk_n 0 50f
+xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
+cdiv1_p div1_p 0 20f
+cdiv1_n div1_n 0 20f
+
+* NOISE KICK
+* Seeded gaussian current into every tank node, scaled from the quiet ring's .noise.
+ik_a0 0 a0 dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
+ik_b0 0 b0 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_a1 0 a1 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_b1 0 b1 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_a2 0 a2 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_b2 0 b2 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_a3 0 a3 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+ik_b3 0 b3 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+
+* PATTERN SEED
+* A .ic across the slabs would also set inductor currents, since the slabs are dc shorts,
+* so the seed is a 20 ps charge impulse that leaves seed_c coulomb times the pattern on each end.
+is_a0 0 a0 pwl(0 0 10p {seed_c*seed_a0/10p} 20p 0)
+is_b0 0 b0 pwl(0 0 10p {seed_c*seed_b0/10p} 20p 0)
+is_a1 0 a1 pwl(0 0 10p {seed_c*seed_a1/10p} 20p 0)
+is_b1 0 b1 pwl(0 0 10p {seed_c*seed_b1/10p} 20p 0)
+is_a2 0 a2 pwl(0 0 10p {seed_c*seed_a2/10p} 20p 0)
+is_b2 0 b2 pwl(0 0 10p {seed_c*seed_b2/10p} 20p 0)
+is_a3 0 a3 pwl(0 0 10p {seed_c*seed_a3/10p} 20p 0)
+is_b3 0 b3 pwl(0 0 10p {seed_c*seed_b3/10p} 20p 0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+
+* KICK SIZE
+* Equivalent current noise of the quiet ring at one slab end, near the carrier.
+alterparam en_level=0
+alterparam en_delay=1
+reset
+noise v(a0) ik_a0 lin 1 2.5e9 2.5e9
+let density = inoise_spectrum
+if density <= 0
+  echo "error: no noise density at the slab end"
+  quit 1
+end
+let sigma = density * sqrt(5e10)
+let sigma_ua = sigma * 1e6
+echo "kick_sigma_ua = $&sigma_ua"
+alterparam kick_sigma = $&sigma
+destroy all
+save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+
+* ENABLE RUN
+* Code 11 at its low end, the slowest start; en steps at 5 ns.
+alterparam en_level=0
+alterparam en_delay=5n
+alterparam code1=1
+alterparam code0=1
+alterparam vtune_v=0.2
+reset
+tran 5p 170n 0 20p
+meas tran tank_level avg v(a0) from=130n to=170n
+if tank_level < 0.2
+  echo "error: no tank level at the end of the enable run"
+  quit 1
+end
+alterparam tank_mean=$&tank_level
+linearize
+wrdata enable.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+* SETTLED REFERENCE RUN
+* Code 11 at its low end as in the enable run, from the settled state, started in the desired pattern.
+alterparam code1=1
+alterparam code0=1
+alterparam vtune_v=0.2
+alterparam en_level=1
+alterparam seed_c=1p
+alterparam seed_a0=0.2
+alterparam seed_a1=0.2
+alterparam seed_a2=0.2
+alterparam seed_a3=0.2
+alterparam seed_b0=-0.2
+alterparam seed_b1=-0.2
+alterparam seed_b2=-0.2
+alterparam seed_b3=-0.2
+alterparam settle_force=1
+reset
+tran 5p 40n 0 20p
+linearize
+wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+* SEEDED RUNS
+* The biased ring (en high in the operating point) from 10 mV in a parasitic pattern.
+* seed_c is 10 mV on the slab end's capacitance, taken from the frequency plan
+* (6.2 pF a node at code 11 low end, 3.1 pF at code 00 high end).
+alterparam en_level=1
+alterparam settle_force=0
+alterparam seed_c=62f
+alterparam seed_a0=1
+alterparam seed_b0=-1
+alterparam seed_a1=0
+alterparam seed_b1=0
+alterparam seed_a2=-1
+alterparam seed_b2=1
+alterparam seed_a3=0
+alterparam seed_b3=0
+reset
+tran 5p 120n 0 20p
+linearize
+wrdata quadrature_low.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+alterparam code1=0
+alterparam code0=0
+alterparam vtune_v=1.6
+alterparam seed_c=31f
+reset
+tran 5p 120n 0 20p
+linearize
+wrdata quadrature_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+alterparam seed_a0=1
+alterparam seed_b0=1
+alterparam seed_a1=-1
+alterparam seed_b1=-1
+alterparam seed_a2=1
+alterparam seed_b2=1
+alterparam seed_a3=-1
+alterparam seed_b3=-1
+reset
+tran 5p 120n 0 20p
+linearize
+wrdata alternate_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+.endc
+.end

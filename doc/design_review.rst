@@ -1,0 +1,149 @@
+Plan review
+===========
+
+The plan was reviewed before design started, by reading and hand calculation, and a
+second review of the plan followed later. We keep each fault that held for the plan
+below, with the run or test that now covers it. Status is that of the runs named in
+``README.md``; a covering run that has not been built yet is marked *open* and stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, status
+   * - DR1
+     - A 10 mV seed set at t = 0 with en at 5 ns has decayed to about 70 uV when the
+       tails turn on, so the parasitic seed was never simulated.
+     - binding rows untested
+     - The start-up bench runs the enable step and, separately, a biased ring seeded
+       in the parasitic pattern; startup_ns adds the two.
+     - ``startup`` bench, four runs; met at tt on the schematic
+   * - DR2
+     - The 60% excess-gain rule allowed A_p = 2.2 against A_d = 3, where a saturated
+       parasitic state survives.
+     - breaks start-up rows
+     - Every parasitic mode has A_p below 1, or at most 1.6 A_d/(A_d + 1) and
+       0.35 A_d, at every code and Vtune end.
+     - ``modes`` bench, row ``mode_rule``; corner-star fault open
+   * - DR3
+     - Core-port phase and dc offset alone pass the alternate mode.
+     - rows pass on the wrong mode
+     - The recogniser needs slab-end and core-port antiphase, quiet mid-points,
+       equal core swings and no second tone within 20 dB.
+     - ``tests/test_recognise.py`` on desired, alternate, rotating and standing
+       quadrature patterns; met
+   * - DR4
+     - With div_clk stopped the counter never handed back done, or kept an old count.
+     - broken block
+     - Clear from the ref_clk domain, Gray count sampled in the ref_clk domain, done
+       by window + 8 cycles.
+     - ``logic`` bench cases: stopped div_clk, start while busy, window 0, reversed
+       limits; met
+   * - DR5
+     - The 300 ns system run ended before done.
+     - binding row fails
+     - rst_n at 10 ns, start at 65 ns, 420 ns run.
+     - ``system`` bench prints done_ns
+   * - DR6
+     - The swing was sized at 2.5 GHz but is judged at every code and Vtune end, and
+       falls below 1 Vpp at code 11 low end at ss.
+     - breaks the swing row
+     - Tails at 2.1 mA, sized at the lowest frequency.
+     - ``tuning`` bench, swing_vpp at every run
+   * - DR7
+     - At ss_cold the pair thresholds leave a dc cross-coupled core's tail in triode,
+       and the detector followers lose their sink.
+     - broken block at ss_cold
+     - nfet gates MIM-coupled and biased; detector inputs coupled and biased; tail
+       Vds,sat plus 50 mV.
+     - ``headroom`` bench (tail_headroom row); ``detector`` bench at ss_cold
+   * - DR8
+     - The mirror diode's noise reaches all four tails coherently; a 40 ns filter
+       does nothing at 1 MHz.
+     - breaks the noise budget
+     - Bias lines filtered for 1 MHz, precharged by a pulse after en.
+     - ``pnoise`` breakdown by line; ``startup`` from en
+   * - DR9
+     - A kick on a slow node leaves its frequency offset long after the read-out.
+     - wrong binding figure
+     - Slow nodes are not kicked; K from pushing and S_v from .noise.
+     - ``tests/test_phasenoise.py`` (known FM source); ``pnoise`` breakdown
+   * - DR10
+     - The estimate kicked 12 sources at 32 phases, far past the CPU budget.
+     - breaks CI
+     - Nodes kicked, not sources, at 16 phases, 10 ns apart in one run.
+     - bench times in ``README.md``
+   * - DR11
+     - 9% tuning steps overlapped by 1.042 against 1.041 needed.
+     - binding row without margin
+     - Each code tunes at least 11%.
+     - ``tuning`` bench, rows ``band_coverage`` and ``code_tuning``
+   * - DR12
+     - The figure of merit was misstated.
+     - arithmetic
+     - Restated with the ring's power.
+     - datasheet FoM, from the ``pnoise`` run
+   * - DR13
+     - The quadrature modes at 2.40 GHz need only about twice the desired mode's
+       conductance, and nothing at the mid-points touches them.
+     - breaks start-up rows
+     - Corner star from every slab end to its kind's centre point.
+     - ``modes`` bench; startup seeded in the quadrature pattern; met at tt
+   * - DR14
+     - Shorting a filter resistor does not charge the line; iref must still charge
+       its capacitance.
+     - breaks start-up or noise
+     - Replica branches at ten times the standing current precharge the lines
+       during the pulse.
+     - ``startup`` bench from en; ``pnoise`` breakdown
+   * - DR15
+     - The tank's common-mode step at en leaves the coupled nodes off bias for
+       microseconds, which the pattern checks do not see.
+     - broken block at en
+     - The pulse also shorts the coupled nodes' bias resistors; carrier error at
+       150 ns held within 0.5%.
+     - ``startup`` bench, row ``settle_error``
+   * - DR16
+     - The quadrature seed at the low end decays by itself; parasitic modes can grow
+       only at the high end.
+     - binding rows untested
+     - Seeded runs at both ends of the range; recogniser fails a second tone.
+     - ``startup`` bench's four runs; ``modes`` bench at both ends
+   * - DR17
+     - The estimate still kicked the coupled nodes, whose time constants reach 4 us.
+     - wrong binding figure
+     - Only nodes with a dc time constant under a fifth of the kick spacing are
+       kicked; each coupled node's resistor is a slow term with its own K.
+     - ``pnoise`` breakdown
+   * - DR18
+     - An RC-timed pulse gives no pulse after a short low on en.
+     - breaks start-up on re-enable
+     - The timing node is reset while en is low.
+     - ``reenable`` bench at tt and ss_cold, row ``reenable_time``
+   * - R2.1
+     - A start-up run that never holds the desired mode scored its run length, so
+       a bad enable run (120 ns) plus a good seeded run (20 ns) passed 150 ns.
+     - binding row passes a failure
+     - startup_ns is 1000 ns whenever any run does not hold the desired mode to
+       its end.
+     - ``tests/test_startup.py``; fixed
+   * - R2.2
+     - Benches ended long before the coupled nodes reached their large-signal bias,
+       so frequency and tail headroom were read off the settled state.
+     - figures off by 0.6%, headroom margin lost
+     - Ring benches start with the tank held at its oscillating mean for the first
+       10 ps, so every MIM-coupled node starts charged as when settled; settle_error
+       is read against that state.
+     - ``startup``, ``system``, ``pnoise``; a 1.2 us enable run outside CI
+   * - R2.3
+     - Phase noise was estimated only at Vtune points where the varactor slope is
+       small, missing the slow lines' peak at the steepest slope.
+     - binding figure optimistic
+     - The estimate sweeps Vtune, finds the steepest slope and evaluates the slow
+       part there as well as at both ends.
+     - ``pnoise`` bench prints each Vtune point

@@ -1,0 +1,76 @@
+"""Start-up figures from the enable run, the seeded runs and the settled reference."""
+import argparse
+import sys
+
+import numpy as np
+
+import recognise
+from runlog import InputError, fail
+
+SEEDED = ["quadrature_low.dat", "quadrature_high.dat", "alternate_high.dat"]
+
+
+def frequency_between(ring, start, stop):
+    """Mean carrier frequency from the rising crossings of core 0's port pair inside a window."""
+    signal = ring.a[0] - ring.b[3]
+    keep = (ring.time >= start) & (ring.time <= stop)
+    edges = recognise_crossings(ring.time[keep], signal[keep])
+    if edges.size < 4:
+        raise InputError("too few carrier cycles in the settling window")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def recognise_crossings(time, signal):
+    signal = signal - signal.mean()
+    index = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    return time[index] - signal[index] * (time[index + 1] - time[index]) / (signal[index + 1] - signal[index])
+
+
+def startup_figures(enable, seeded, settled, enable_at, settle_after=150e-9, span=10e-9):
+    """startup_ns, phases, offsets and the carrier error at settle_after from enable."""
+    times = [recognise.startup_ns(enable, enable_at)]
+    times += [recognise.startup_ns(ring, 0.0) for ring in seeded]
+    if any(value >= recognise.NEVER_NS for value in times):
+        total = recognise.NEVER_NS
+    else:
+        total = times[0] + max(times[1:])
+    phases = []
+    offsets = []
+    for ring in [enable] + seeded:
+        ring_phases, ring_offsets = recognise.settled_figures(ring)
+        phases += ring_phases
+        offsets += ring_offsets
+    when = enable_at + settle_after
+    if enable.time[-1] < when + span / 2:
+        raise InputError("the enable run ends before the settling check")
+    early = frequency_between(enable, when - span / 2, when + span / 2)
+    final = frequency_between(settled, settled.time[-1] - span, settled.time[-1])
+    error = abs(early - final) / final * 100
+    return total, times, phases, offsets, error, early, final
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--enable-ns", type=float, default=5.05)
+    args = parser.parse_args()
+    try:
+        enable = recognise.load("enable.dat")
+        seeded = [recognise.load(name) for name in SEEDED]
+        settled = recognise.load("settled.dat")
+        total, times, phases, offsets, error, early, final = startup_figures(
+            enable, seeded, settled, args.enable_ns * 1e-9)
+    except InputError as error:
+        fail(str(error))
+    print("mode times (ns): enable " + " seeded ".join(f"{value:.1f}" for value in times))
+    print(f"startup_ns = {total:.2f}")
+    for phase in phases:
+        print(f"neighbour_phase_deg = {phase:.2f}")
+    for offset in offsets:
+        print(f"dc_offset_v = {offset:.5f}")
+    print(f"carrier_150ns_mhz = {early / 1e6:.2f}")
+    print(f"carrier_settled_mhz = {final / 1e6:.2f}")
+    print(f"settle_error_pct = {error:.3f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+.subckt cml_divider vdd vss vbn clkp clkn outp outn fingers=75 length=2.25
+* fingers sets each latch tail in 10 uA steps and length sets the load
+* resistors for 0.6 V of swing (75 and 2.25 for 0.75 mA and 800 ohm,
+* 50 and 4.0 for 0.5 mA and 1.2 kohm).
+
+* MASTER LATCH
+xm1 mtrack clkp mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm2 mhold clkn mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm3 mn outn mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm4 mp outp mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm5 mn mp mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10 um, since narrower pairs left the loop at its balanced point
+xm6 mp mn mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.5 nf={fingers} ad={0.29*floor((fingers+1)/2)} as={0.29*floor((fingers+2)/2)} pd={2.58*floor((fingers+1)/2)} ps={2.58*floor((fingers+2)/2)}
+xr1 vdd mp vss sky130_fd_pr__res_high_po w=1.41 l={length}
+xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l={length+0.1} ; 3% high on purpose so the loop cannot rest at its balanced point
+
+* SLAVE LATCH
+xm8 strack clkn stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm9 shold clkp stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+xm10 outn mp strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm11 outp mn strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm12 outn outp shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm13 outp outn shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.5 nf={fingers} ad={0.29*floor((fingers+1)/2)} as={0.29*floor((fingers+2)/2)} pd={2.58*floor((fingers+1)/2)} ps={2.58*floor((fingers+2)/2)}
+xr3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l={length}
+xr4 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l={length}
+
+* WIRE LOADS
+cw_mtail mtail vss 4f
+cw_mtrack mtrack vss 2f
+cw_mhold mhold vss 2f
+cw_mp mp vss 5f
+cw_mn mn vss 5f
+cw_stail stail vss 4f
+cw_strack strack vss 2f
+cw_shold shold vss 2f
+cw_outp outp vss 5f
+cw_outn outn vss 5f
+cw_clkp clkp vss 3f
+cw_clkn clkn vss 3f
+
+.ends cml_divider

@@ -1,0 +1,82 @@
+# Frequency counter
+
+fcount counts div_clk rising edges over a window of ref_clk cycles and compares the count with two limits. The sequence runs in the ref_clk domain. Only the gate synchroniser and a Gray-coded counter run on div_clk, and nothing in the ref_clk domain waits for a div_clk edge, so a stopped div_clk still ends in done.
+
+| Port | Direction | Description |
+|---|---|---|
+| ref_clk | input | tester reference, 50 MHz |
+| rst_n | input | asynchronous assert, released through two ref_clk flops |
+| start | input | a rising edge starts one measurement |
+| div_clk | input | prescaled carrier, asynchronous to ref_clk |
+| window[9:0] | input | gate length in ref_clk cycles, 0 behaves as 1 |
+| limit_low[15:0], limit_high[15:0] | input | count limits, both inclusive |
+| count[15:0] | output | last count, valid while done is high |
+| done | output | high from the end of a measurement to the next accepted start |
+| pass, too_low, too_high | output | count against the limits, valid with done |
+
+## Sequence
+
+start passes two synchroniser flops and an edge detector. An edge is accepted only when no measurement runs, so a start inside a measurement is dropped, not queued. Cycles below count from S0, the first ref_clk edge that samples start high.
+
+| Edge | Action |
+|---|---|
+| S0 + 2 | start accepted, clear asserted, done and flags low, window latched |
+| S0 + 3 | clear released, gate high |
+| S0 + 3 + W | gate low (W = window, or 1 for window 0) |
+| S0 + 6 + W | synchronised Gray count converted and loaded into count |
+| S0 + 7 + W | done high, flags loaded |
+
+done therefore rises at most W + 8 cycles after start.
+
+clear is a flop output that resets the counter and both gate synchroniser flops asynchronously. It is released on the edge that raises the gate, while the synchronised gate is still low. The counter cannot move at that edge, so its release needs no timing against div_clk. The counter increments while gate_sync, the gate after two div_clk flops, is high. The binary count is kept beside a registered Gray copy, and only the Gray copy crosses into ref_clk, through two flops a bit.
+
+The sample at S0 + 6 + W holds the count as it stood one ref_clk cycle after the gate fell. The last increment lands on the second div_clk edge after the gate falls, so the count is exact when div_clk runs faster than twice ref_clk (100 MHz). The prescaled carrier runs at 125 to 187.5 MHz. A slower div_clk can lose its last one or two edges.
+
+With limit_low above limit_high every count fails at least one bound, so pass stays low and the flags show which bound failed.
+
+## Cosimulation wrapper
+
+rtl/fcount_cosim.sv wraps fcount for ngspice's d_cosim under Icarus (`simulation="ivlng"`). The Icarus shim moves each port through one 32-bit word, so window and the limits cannot share a vector with the clocks. They are plusargs in sim_args instead (`+window=`, `+limit_low=`, `+limit_high=`, defaults 8, 0 and 65535), and only the live pins are bridged.
+
+| Vector | Bits, most significant first as listed in the instance |
+|---|---|
+| in[3:0] | start, rst_n, div_clk, ref_clk |
+| out[20:0] | count[15] ... count[0], done, pass, too_low, too_high, gate |
+
+gate is gate_sync, the gate exactly as the counter sees it. A bench that counts the div_clk rising edges at which gate is high counts the edges that were counted. The edge that raises gate_sync is not counted by the counter, and the analog gate is still low at that edge because of the cosimulation and bridge delays. The edge that lowers it is counted, and the analog gate is still high there.
+
+tests/cases/cosim_smoke.sp runs the wrapper with plain ngspice from the project root, after `make cosim`. It drives a 50 MHz ref_clk and a 156.25 MHz div_clk from pulse sources through 50 ohm and 20 fF, releases rst_n at 10 ns, raises start at 65 ns with window 8, and prints the count and the gated edges.
+
+| Run | done_ns | cosim_count | gated_edges | cosim_pass (limits 20 to 30) |
+|---|---|---|---|---|
+| cosim_smoke, ngspice 45 and Icarus 13 | 380.1 | 25 | 25 | 1 |
+
+## Logic bench
+
+tests/logic/fcount_tb.sv runs fcount against a behavioural div_clk of set period, and scripts/logic.sh runs it and the reset test under Icarus. Each measurement checks that done falls after start and rises within W + 8 cycles, that count is within one of W x 20 ns / period, and that every flag agrees with the count and limits. The cases are:
+
+- div_clk periods of 8.0, 6.4, 5.3333 and 6.9881 ns with windows of 8, 37, 128 and 1023
+- the production window at 2.5 GHz (400 counts, limits 399 to 401)
+- a long window followed by a short one at a lower frequency, for the clear
+- div_clk stopped low and stopped high (0 counts and too_low)
+- a count equal to both limits, inside, under and over the limits
+- reversed limits with the count below both, between and above both
+- window 0 and window 1
+- a second start edge during the gate, which must neither restart nor queue
+- rst_n during a measurement, which must clear the outputs at once
+
+tests/logic/fcount_reset_tb.sv holds rst_n low with every input unknown, then releases it with random inputs and running clocks, and counts the outputs still unknown 20 cycles later.
+
+| Run | failures | reset_unknowns |
+|---|---|---|
+| logic bench, Icarus 13 | 0 | 0 |
+| logic bench on a copy with the gate closing one cycle early | 37 | |
+| logic bench on a copy with the window loaded one short | 32 | |
+| reset test on a copy without the reset of count | | 1 |
+
+## Design failures
+
+- The first wrapper carried window and the limits in a 46-bit input vector. Every bit above bit 31 reached Icarus as x or z, because the shim holds each port in one 32-bit word. We moved the static inputs to plusargs.
+- The start synchroniser first reset to ones, so that a start held high through reset would not start a measurement. The smoke test raised start on the first ref_clk edge after reset, the synchroniser never saw it low, and no measurement ran. It now resets to zeros, and a start that is high at reset release starts one measurement.
+- In an ngspice control block, `let x = a > b` redirects the output to a file named b. The smoke test compares with `gt`.
+- The bench first read done on the ref_clk edge, before the flops had moved, and so measured every latency one cycle long. It now reads the outputs 1 ns after the edge.

@@ -1,0 +1,41 @@
+# Start-up bench and recogniser
+
+## A .ic across the slabs seeds inductor current, not 10 mV
+The first seeded runs set the parasitic pattern with `.ic` on the slab ends. Without `uic`,
+ngspice solves the operating point with those nodes forced, and each slab is a dc short
+between its ends, so 20 mV across a slab set 10 mA in its inductors. That is a seed of
+about 0.2 V once it rings, twenty times the 10 mV asked for. We now leave the operating
+point alone and inject a 20 ps charge impulse at each slab end, sized for 10 mV on the
+node's capacitance from the frequency plan (6.2 pF at code 11 low end, 3.1 pF at code 00
+high end). The inductor currents then start at their operating-point values.
+
+## The first settled reference was not settled
+The carrier error at 150 ns needs the settled carrier. Our first reference run held the
+ring's bias-resistor bypass (pulse_b) low from a bench source. That also kept the
+precharge replicas running, which drive the bias lines to slightly different levels, and
+the reference run swung 0.27 V a node against 0.32 V in the enable run. The error read
+0.56% against a reference that was itself off.
+
+We now start the reference from the state that the resistors reach in the end: the eight
+slab ends are held at the oscillating tank mean for the first 10 ps
+(`benches/settled_start.inc`), with en high in the operating point. Every MIM-coupled
+node then starts charged as in the settled oscillation and sits at its bias line once the
+swing has grown. The tank mean comes from the last 40 ns of the enable run. The same start
+serves the system and phase-noise benches.
+
+A 1.2 us enable run at tt (code 11, Vtune 0.2 V, kick on; outside CI, on the ring as it
+stood at 04:54) read 2118.5 MHz at 155 ns, 2125.5 MHz at 500 ns and 2122.4 MHz at 1.19 us,
+so that ring was within 0.2% of its final carrier at 150 ns. Its varactor channel line
+(vch) was still rising from 1.07 V at 100 ns to 1.36 V at 1.2 us, while the channel nodes
+themselves, on the bypass and then behind their resistors, stayed near 1.35 V.
+
+## A quiet ring passed the recogniser
+The recogniser compared each window's core swing with the final window's. A ring that
+never started had a final swing of a few microvolts, so every window passed. A core port
+amplitude of at least 0.1 V is now needed before a window counts, and the test
+`test_quiet_ring_never_passes` keeps it.
+
+## A run that never settles fails the row
+A run that does not hold the desired mode at its end now scores 1000 ns, so startup_ns
+fails whenever any of the four runs ends in the wrong mode. It used to score its own
+length, which let a 120 ns failure plus a 20 ns seeded run pass the 150 ns row.
