@@ -14,9 +14,9 @@ vband0 band0_drive 0 0
 rband0 band0_drive band0 1k
 
 * RING
-* The ring's netlist repeated with a zero-volt sense source in each core
-* port, so the current that the cores return in each pattern is read apart
-* from the passive network's.
+* The ring cell's netlist is repeated here with a zero-volt sense source in
+* each core port, so the current that the cores return in each pattern is read
+* apart from the passive network's. Keep the two netlists in step.
 xbias iref en vbn vtail vgn vch pulse_b vdd 0 ring_bias
 vsense_a0 a0 core_a0 0
 vsense_b3 b3 core_b3 0
@@ -89,7 +89,7 @@ idrive_b2 0 b2 dc 0 ac 1 0
 idrive_a3 0 a3 dc 0 ac 1 0
 idrive_b3 0 b3 dc 0 ac 1 0
 
-.save all
+.save v(vdd) v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) i(vsense_a0) i(vsense_b0) i(vsense_a1) i(vsense_b1) i(vsense_a2) i(vsense_b2) i(vsense_a3) i(vsense_b3)
 
 .control
 set num_threads=1

@@ -51,14 +51,19 @@ set wr_vecnames
 save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
 
 * The re-enabled ring must hold the desired mode 150 ns after en, so each run ends 160 ns after it.
-foreach off 20 100
-  alterparam off_ns=$off
-  reset
-  let stop = (30 + $off + 160) * 1e-9
-  tran 5p $&stop 0 20p
-  linearize
-  wrdata reenable_$off.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
-  destroy all
-end
+alterparam off_ns=20
+reset
+tran 5p 210n 0 20p
+linearize
+wrdata reenable_20.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
+alterparam off_ns=100
+reset
+tran 5p 290n 0 20p
+linearize
+wrdata reenable_100.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+destroy all
+
 .endc
 .end

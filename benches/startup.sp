@@ -52,15 +52,15 @@ ik_b3 0 b3 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
 
 * PATTERN SEED
 * A .ic across the slabs would also set inductor currents, since the slabs are dc shorts,
-* so the seed is a 20 ps charge impulse that leaves seed_c coulomb times the pattern on each end.
-is_a0 0 a0 pwl(0 0 10p {seed_c*seed_a0/10p} 20p 0)
-is_b0 0 b0 pwl(0 0 10p {seed_c*seed_b0/10p} 20p 0)
-is_a1 0 a1 pwl(0 0 10p {seed_c*seed_a1/10p} 20p 0)
-is_b1 0 b1 pwl(0 0 10p {seed_c*seed_b1/10p} 20p 0)
-is_a2 0 a2 pwl(0 0 10p {seed_c*seed_a2/10p} 20p 0)
-is_b2 0 b2 pwl(0 0 10p {seed_c*seed_b2/10p} 20p 0)
-is_a3 0 a3 pwl(0 0 10p {seed_c*seed_a3/10p} 20p 0)
-is_b3 0 b3 pwl(0 0 10p {seed_c*seed_b3/10p} 20p 0)
+* so the seed is a 20 ps charge impulse, after the settled-start switches open, that leaves seed_c coulomb times the pattern on each end.
+is_a0 0 a0 pwl(0 0 30p 0 40p {seed_c*seed_a0/10p} 50p 0)
+is_b0 0 b0 pwl(0 0 30p 0 40p {seed_c*seed_b0/10p} 50p 0)
+is_a1 0 a1 pwl(0 0 30p 0 40p {seed_c*seed_a1/10p} 50p 0)
+is_b1 0 b1 pwl(0 0 30p 0 40p {seed_c*seed_b1/10p} 50p 0)
+is_a2 0 a2 pwl(0 0 30p 0 40p {seed_c*seed_a2/10p} 50p 0)
+is_b2 0 b2 pwl(0 0 30p 0 40p {seed_c*seed_b2/10p} 50p 0)
+is_a3 0 a3 pwl(0 0 30p 0 40p {seed_c*seed_a3/10p} 50p 0)
+is_b3 0 b3 pwl(0 0 30p 0 40p {seed_c*seed_b3/10p} 50p 0)
 
 .control
 set num_threads=1

@@ -95,9 +95,10 @@ set wr_singlescale
 set wr_vecnames
 
 * TANK MEAN RUN
-* Icarus runs only once in an ngspice process, so the short run that finds
-* the oscillating tank mean is a second ngspice on this deck (signoff writes
-* it as run.sp in the run folder). It hands the mean back in tank_mean.cmd.
+* Icarus runs only once in an ngspice process, and .if breaks on the kit's
+* unused models, so the short run that finds the oscillating tank mean is a
+* second ngspice on this deck (signoff writes it as run.sp in the run
+* folder). The mean comes back in tank_mean.cmd.
 if $?tank_run
   alterparam settle_force=0
   alterparam seed_q=0.8p
@@ -226,7 +227,7 @@ echo "idd_ma = $&idd_ma"
 
 * COUPLED NODES
 * Cycle means of one nfet gate and one varactor channel against their bias
-* lines, over the same periods. Both stay near zero only from a settled start.
+* lines, over the same periods. The offsets stay small only from a settled start.
 let gate_mean = -1
 let line_mean = -1
 meas tran gate_mean avg v(xtop.xring.xcore0.gate_p) from=$&period_start to=$&period_stop

@@ -34,10 +34,10 @@ cvbn vbn 0 2.5p ; the other blocks' mirror gates, within the 3 pF budget
 
 * START STATE
 * The tank is held at its oscillating mean in the initial operating point, so
-* the MIM-coupled gates and channels start at their settled charge. Holding the
-* slab ends apart would put the offset across the slabs, so the desired
-* pattern is started instead by a 0.2 ns kick of 4 mA from every B end into
-* its slab's A end, about 0.2 V on each end.
+* the MIM-coupled gates and channels start at their settled charge. An offset
+* held across a slab there would leave amperes in its inductors, so the
+* desired pattern is started instead by a 0.2 ns kick of 4 mA from every B end
+* into its slab's A end, about 0.2 V on each end.
 .ic v(a0)={tank_mean} v(b0)={tank_mean} v(a1)={tank_mean} v(b1)={tank_mean}
 .ic v(a2)={tank_mean} v(b2)={tank_mean} v(a3)={tank_mean} v(b3)={tank_mean}
 .ic v(xring.m0)={tank_mean} v(xring.m1)={tank_mean} v(xring.m2)={tank_mean} v(xring.m3)={tank_mean}

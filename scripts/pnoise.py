@@ -58,15 +58,15 @@ cdiv1_n div1_n 0 20f
 ipush_gn 0 xring.vgn dc {{push_gn}}
 ipush_ch 0 xring.vch dc {{push_ch}}
 ipush_tail 0 xring.vtail dc {{push_tail}}
-* desired-pattern start, 0.2 V a node
-is_a0 0 a0 pwl(0 0 10p {{seed_c*0.2/10p}} 20p 0)
-is_a1 0 a1 pwl(0 0 10p {{seed_c*0.2/10p}} 20p 0)
-is_a2 0 a2 pwl(0 0 10p {{seed_c*0.2/10p}} 20p 0)
-is_a3 0 a3 pwl(0 0 10p {{seed_c*0.2/10p}} 20p 0)
-is_b0 0 b0 pwl(0 0 10p {{-seed_c*0.2/10p}} 20p 0)
-is_b1 0 b1 pwl(0 0 10p {{-seed_c*0.2/10p}} 20p 0)
-is_b2 0 b2 pwl(0 0 10p {{-seed_c*0.2/10p}} 20p 0)
-is_b3 0 b3 pwl(0 0 10p {{-seed_c*0.2/10p}} 20p 0)
+* desired-pattern start, 0.2 V a node, after the settled-start switches open
+is_a0 0 a0 pwl(0 0 30p 0 40p {{seed_c*0.2/10p}} 50p 0)
+is_a1 0 a1 pwl(0 0 30p 0 40p {{seed_c*0.2/10p}} 50p 0)
+is_a2 0 a2 pwl(0 0 30p 0 40p {{seed_c*0.2/10p}} 50p 0)
+is_a3 0 a3 pwl(0 0 30p 0 40p {{seed_c*0.2/10p}} 50p 0)
+is_b0 0 b0 pwl(0 0 30p 0 40p {{-seed_c*0.2/10p}} 50p 0)
+is_b1 0 b1 pwl(0 0 30p 0 40p {{-seed_c*0.2/10p}} 50p 0)
+is_b2 0 b2 pwl(0 0 30p 0 40p {{-seed_c*0.2/10p}} 50p 0)
+is_b3 0 b3 pwl(0 0 30p 0 40p {{-seed_c*0.2/10p}} 50p 0)
 {extra}
 """
 

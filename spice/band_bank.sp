@@ -1,12 +1,12 @@
 .subckt band_bank p n band1 band0 vdd vss
 
 * BASE CAPACITANCE
-xcbase p n sky130_fd_pr__cap_mim_m3_1 w=23.4 l=23.4 ; 1.1 pF across the port, 2.2 pF a node in the desired mode
+xcbase p n sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.07 pF across the port, 2.1 pF a node in the desired mode
 
 * BIT 0
 xc0_p p x0_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.40 pF unit
 xc0_n n x0_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xsw0 x0_p band0 x0_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; about 10 ohm on, Q near 50 with the unit
+xsw0 x0_p band0 x0_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2 ; about 5 ohm on, Q near 100 with the unit
 xrb0_p x0_p bit0_b vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 20 kohm
 xrb0_n x0_n bit0_b vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -16,7 +16,7 @@ xc1a_p p x1_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1b_p p x1_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1a_n n x1_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1b_n n x1_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xsw1 x1_p band1 x1_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2
+xsw1 x1_p band1 x1_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 xrb1_p x1_p bit1_b vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrb1_n x1_n bit1_b vss sky130_fd_pr__res_high_po w=0.35 l=20
 

@@ -1,8 +1,9 @@
 .subckt core_pair p n tail vtail vgn pulse_b vdd vss
 
 * PFET PAIR
-* Wide and short for gm at 1.05 mA a side, and for a low Vsg so the tank's
-* mean stays high enough for the nfet pair and tail at ss_cold.
+* Both pairs are wide for gm at 1.05 mA a side, so the desired mode's gain
+* reaches 2.5 at code 11 and vtune 0.2 V. The pfets' low Vsg also keeps the
+* tank's mean high enough for the nfet pair and tail at ss_cold.
 xmp_p p n vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 ; 5 um fingers, 3.3 uA/um
 xmp_n n p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 

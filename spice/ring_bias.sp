@@ -53,7 +53,7 @@ xinv_pu_p pulse pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16
 * Twenty copies of the w=1 l=0.5 unit at 10 uA each. m and mult together keep
 * the ratio exact and scale the mismatch draw to the whole area.
 xmdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff iref en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks iref near 20 mV while disabled
+xmoff iref en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds iref near 40 mV while disabled
 xrvbn iref vbn vss sky130_fd_pr__res_high_po w=10 l=0.5 ; about 60 ohm, the two ports are one node
 
 * DIODE BOOST
@@ -88,11 +88,19 @@ xmgup vgn en_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 
 xcfg vgn vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 ; 2 pF, the gate resistors filter again at each gate
 
 * VARACTOR CHANNEL LINE
+* vch is a divider between vdd and a replica of the varactor's threshold: a
+* pfet of the varactor's finger and length, well on vdd, at a low current
+* density. vch takes about 40% of the threshold's change over corners, so the
+* C-V transition (near vch less the threshold) moves only 60% as far, and vch
+* stays at least 0.2 V below vdd where the threshold is highest (ss_cold).
 xmhead0 head0 en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the precharge head switch
-xrc head0 c0 vss sky130_fd_pr__res_high_po w=0.5 l=24.5 ; 20 uA through about 17 kohm and the head switch put vch 0.4 V below vdd
-xmnc c0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc head0 c0 vss sky130_fd_pr__res_high_po w=0.5 l=20 ; about 14 kohm
+xmvt c0 dv dv vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; about 1 uA/um
+xrd dv foot0 vss sky130_fd_pr__res_high_po w=0.5 l=30 ; about 21 kohm
+xmfoot0 foot0 en_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the precharge foot switch
 xrfc c0 vch vss sky130_fd_pr__res_high_po w=0.35 l=540
 xcfc vch vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xmcup vch en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; line and channels at vdd while disabled
 
 * PRECHARGE MIRROR
 * Runs only during the pulse. Short channels keep its gate charge small
@@ -119,16 +127,17 @@ xmfoot1 foot1 pulse vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7
 xmsg g1 early_b vgn vgn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * CHANNEL LINE PRECHARGE
-* A hundred and fifty times the standing branch, because the eight channel
-* nodes hold about 80 pF and follow the tank's common-mode step at enable.
-* The head switch is the standing one repeated, so the ratio holds at every
-* corner.
-xmhead1 head1 pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=150 mult=150 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc1 head1 c1 vss sky130_fd_pr__res_high_po w=75 l=25 ; a hundred and fiftieth of the standing resistor
-xmnc1 sink1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=300 mult=300 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 3 mA
-xmsc1 sink1 pulse_rb c1 vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9 ; on the drain side, where its drop costs nothing
+* The divider repeated fifty times, because the eight channel nodes hold
+* about 80 pF and follow the tank's common-mode step at enable. Every element
+* is the standing one repeated or scaled, so the ratio holds at every corner.
+* The foot switch keeps the replica from pulling the line down through the
+* pass switch while disabled.
+xmhead1 head1 pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc1 head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35 ; a fiftieth of the standing resistors
+xmvt1 c1 dv1 dv1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 m=50 mult=50 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrd1 dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
+xmfoot2 foot2 pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpc c1 early_b vch vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
-xmcup vch en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; line and channels at vdd while disabled
 
 * WIRE LOADS
 cw_en_b en_b vss 3f
@@ -152,7 +161,10 @@ cw_foot1 foot1 vss 3f
 cw_head0 head0 vss 2f
 cw_head1 head1 vss 10f
 cw_c1 c1 vss 10f
-cw_sink1 sink1 vss 5f
+cw_dv dv vss 2f
+cw_dv1 dv1 vss 10f
+cw_foot0 foot0 vss 1f
+cw_foot2 foot2 vss 5f
 cw_nor2_mid nor2_mid vss 1f
 cw_nor3_mid nor3_mid vss 1f
 cw_pulse_bn pulse_bn vss 5f

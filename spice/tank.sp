@@ -1,11 +1,10 @@
 .subckt tank a0 b0 a1 b1 a2 b2 a3 b3 m0 m1 m2 m3 sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3 loop_p loop_n loop_ct vss
 
-* Lumped model of the slabs, the centre cross, the corner-star lines and the
-* pick-up loop. It is never drawn and holds the only ideal L and K in the macro.
-* Every winding has Q = 15 at 2.5 GHz as a series resistance.
+* The kit has no inductor, so the windings are ideal L and K with their
+* Q = 15 at 2.5 GHz as a series resistance. This cell is never drawn.
 
 * SLABS
-* Each slab is two 1.0 nH halves with its mid-point brought out for the cross.
+* Two 1.0 nH halves, mid-point brought out for the cross
 la0 a0 xa0 1.0n
 ra0 xa0 m0 1.05
 lb0 m0 xb0 1.0n

@@ -17,9 +17,10 @@ xrv_p vch chan_p vss sky130_fd_pr__res_high_po w=0.35 l=105 ; about 100 kohm, co
 xrv_n vch chan_n vss sky130_fd_pr__res_high_po w=0.35 l=105
 
 * BIAS RESISTOR BYPASS
-* As in the core, a 3 kohm resistor takes the swing and the switch stays linear.
-xrs_p chan_p bypass_p vss sky130_fd_pr__res_high_po w=1 l=8 ; about 3 kohm
-xrs_n chan_n bypass_n vss sky130_fd_pr__res_high_po w=1 l=8
+* As in the core, a resistor takes the swing and the switch stays linear. It
+* is 1.6 kohm here so the channel's 11 pF settles in under 20 ns.
+xrs_p chan_p bypass_p vss sky130_fd_pr__res_high_po w=1 l=3.7 ; about 1.6 kohm
+xrs_n chan_n bypass_n vss sky130_fd_pr__res_high_po w=1 l=3.7
 xsv_p bypass_p pulse_b vch vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsv_n bypass_n pulse_b vch vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 

@@ -1,0 +1,119 @@
+# Ring
+
+The ring is four corners of a square of slab inductors. Slab k runs from end ak to end bk, and corner k (core_pair, varactor_pair and band_bank) sits between b(k-1) and ak. In the desired mode every A end swings against every B end, the slab mid-points m0 to m3 are quiet and each core sees one slab of 1.92 nH across its port. The tank, the mid-point dampers and the corner star are described in the plan, and we use its values except where noted below.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | |
+| iref | input | 200 uA sunk into the mirror diode |
+| en | input | CMOS, high runs the tails and the bias |
+| vtune | input | varactor gates, 0.2 to 1.6 V, frequency rises with vtune |
+| band1, band0 | input | CMOS, static band code, a set bit adds capacitance |
+| a0, b0 .. a3, b3 | inout | slab ends, for the detector and its dummies |
+| loop_p, loop_n, loop_ct | inout | pick-up loop ends and centre tap, biased by the CML buffer |
+| vbn | output | gate line of the w=1 l=0.5 unit sinks in the other blocks |
+
+Inside ring the probe nets are m0 to m3 (slab mid-points), tail0 to tail3 (core tails), vtail, vgn and vch (bias lines) and pulse_b (bypass control, low while disabled and during the start-up run of the timer). The cores are xcore0 to xcore3, and each core's coupled gates are xcoreK.gate_p and xcoreK.gate_n. The varactor channels are xvarK.chan_p and xvarK.chan_n.
+
+## Blocks
+
+**tank.** Each slab is two 1.0 nH halves with 1.05 ohm each and 60 fF to substrate at both ends and the mid-point. Facing halves of opposite slabs couple with k = -0.04 in the ring's rotational sense. The cross arms and the star lines are as planned. The pick-up loop is two 0.5 nH halves about loop_ct, and each loop half couples with k = 0.05 to every slab half, which is k = 0.10 between the loop and each slab.
+
+**core_pair.** The pfets (w=320 l=0.15) are cross-coupled at dc. The nfets (w=128 l=0.15) take the opposite node through 1.5 pF MIMs and sit at vgn through 48 kohm. The tail is 210 copies of the w=1 l=0.5 diode unit. Both pairs are wide so that the desired mode's small-signal gain reaches 2.5 at code 11 and vtune 0.2, where the inductor's fixed series resistance makes the tank the lossiest.
+
+**varactor_pair.** Each side is an inversion-mode pfet (w=680 l=0.35, 5 um fingers), gate on vtune and well on vdd, with source and drain coupled to the tank node by 9 pF and biased from vch through 100 kohm. A low vtune inverts the channel and lowers the frequency, so the tuning slope is positive.
+
+**band_bank.** A fixed 1.07 pF MIM across the port sets the bulk of the tank capacitance. Bit 0 switches one 0.40 pF MIM per side and bit 1 two, through an nfet across the two switched plates (w=80 and w=160). A clear bit pulls both plates to vdd through 20 kohm, so the switch stays off and its junctions stay reverse biased over the whole swing.
+
+**mode_damper and corner_star.** 25 ohm and 5 pF from each mid-point to vss, and 50 ohm from each slab end to its star line. The star is a third of the plan's 150 ohm because the cores, once wide enough for the desired gain, left the alternate mode undamped at 150 ohm (tt) and at 75 ohm (ss_cold). In the desired mode every star line carries no current, so only mismatch makes the star cost anything.
+
+**ring_bias.** The mirror diode is 20 units of w=1 l=0.5 on iref, and vbn is the same node behind 60 ohm. A w=1 l=0.5 nfet on vbn sinks 9.2 uA with its drain at 0.3 V, 10.0 uA at 0.84 V and 10.7 uA at 1.5 V (tt, operating point outside the project benches), so it is within 5% of 10 uA for drains from about 0.4 to 1.3 V. The tail line (vtail) is the diode's voltage through 500 kohm and 10 pF. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. Both lines are filtered by 500 kohm. A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
+
+- a follower lifts the diode node to within about 0.15 V of its value, since iref alone needs about 15 ns to charge the 3 pF of gate load that the other blocks put on vbn;
+- replicas at ten times (tail and gate lines) and fifty times (channel line) the standing current drive each line through a pass switch;
+- every coupled node is tied to its line through a resistor and a switch (3 kohm for the eight nfet gates, 1.6 kohm for the eight varactor channels).
+
+While en is low pulse_b is low too, so the gate and channel lines, the coupled nodes and the tank all rest near vdd, and the charge on the coupling MIMs is close to its final value before enable.
+
+At the quiet operating point at tt the lines sit at vtail = vbn = 0.835 V, vgn = 1.097 V and vch = 1.492 V, the tails at 0.318 V and the tank at 1.005 V. The ring draws about 8.15 mA there, of which about 0.3 mA is iref and the bias branches (operating point outside the project benches, with the benches' loads). In oscillation the tails carry slightly more, because their mean Vds rises.
+
+## Start state of the benches
+
+The tuning and headroom benches start from an operating point in which the tank is held at its oscillating mean and the coupled nodes are left to the operating point, so each MIM carries its settled charge. The oscillating mean is the enabled quiet level plus 0.20 V. We read this step at tt, code 01, vtune 0.9 V from two 150 ns runs outside the project benches: an enable run (en stepped at 5 ns), where the tank settles at 1.208 V, and a run with every coupled node tied to its line's value through 10 kohm, which settles at 1.207 V, against a quiet level of 1.005 V. The same step is used at every corner. The coupled nodes then start at their lines' values, which is where they settle, because their bias resistors carry no dc current.
+
+The slab ends cannot be given their antiphase start as initial conditions, because ngspice holds initial-condition nodes through the operating point, and a held difference across a slab puts a current of amperes into its inductors. The benches instead kick every slab with 4 mA for 0.2 ns from its B end into its A end, which starts the desired pattern at about 0.2 V per end.
+
+## Mode table
+
+benches/modes.sp linearises the whole ring, with its loads, at its quiet operating point. Unit currents drive the eight slab ends in each mode's pattern, and zero-volt sources in the core ports separate the cores' current from the passive network's. A mode's frequency is where the ring's susceptance in that pattern rises through zero, and its gain A is the cores' negative conductance over the passive conductance there. The patterns are the desired mode, a quadrature mode (A end of slab k at 90k degrees, B ends opposite), the alternate mode (both ends of slab k at 180k degrees) and a cross mode (both ends at 90k degrees). The other quadrature and cross modes are their mirror images.
+
+The quadrature mode sits above the desired mode rather than below it as in the plan, because most of our capacitance is across the core ports (the base MIM and the cores' own), and a mode with the ports 90 degrees apart sees only half of it. In that pattern the pfet pair also works as two diodes on the ports' common part, so the cores load the mode instead of driving it.
+
+## Results
+
+Schematic, tuning bench, tt. Frequencies in MHz.
+
+| Code | vtune 0.2 V | vtune 1.6 V | swing at 0.2 V (Vpp) | swing at 1.6 V (Vpp) |
+|---|---|---|---|---|
+| 00 | 2320 | 2697 | 1.84 | 2.39 |
+| 01 | 2239 | 2581 | 1.72 | 2.26 |
+| 10 | 2165 | 2477 | 1.60 | 2.12 |
+| 11 | 2098 | 2384 | 1.50 | 2.00 |
+
+Code 01 at vtune 0.9 V gives 2509 MHz and 2.09 Vpp (tuning bench cut to that one point, tt).
+
+Schematic, one run of the tuning and headroom benches at each corner:
+
+| Corner | cover_mhz | best code | code tuning (%) | lowest swing (Vpp) | tail_margin_mv |
+|---|---|---|---|---|---|
+| tt | 129.8 | 00 | 13.6 to 16.2 | 1.50 | 195 |
+| ss_cold | 35.7 | 00 | 11.3 to 14.3 | 1.44 | 253 |
+| ss_hot | 32.5 | 00 | 12.3 to 14.8 | 1.33 | 175 |
+| ff_cold | 126.5 | 01 | 14.8 to 17.5 | 1.70 | 212 |
+
+tail_margin_mv is the smallest value of Vds less Vds,sat of the tail over the last ten cycles, taken point by point.
+
+Mode table at code 01 (modes bench, tt, schematic). need is the passive conductance per slab end in mS.
+
+| Mode | f at 0.2 V | need | A | f at 1.6 V | need | A |
+|---|---|---|---|---|---|---|
+| desired | 2174 | 7.7 | 2.86 | 2545 | 5.4 | 4.03 |
+| quadrature | 2422 | 33.7 | -0.01 | 2955 | 39.7 | -0.06 |
+| alternate | 1205 | 29.7 | 0.74 | 1428 | 28.5 | 0.77 |
+| cross | 1419 | 27.6 | 0.31 | 1768 | 25.8 | 0.39 |
+
+The desired mode is near the plan's 2.50 GHz at the middle of the range, and the cross mode sits at the plan's 1.41 GHz at vtune 0.2 V. The alternate mode is lower (1.2 to 1.4 GHz) and the quadrature mode higher (2.4 to 3.0 GHz) than the plan's 1.41 and 2.40 GHz, for the reason given above.
+
+| Corner | mode_margin | ad_min |
+|---|---|---|
+| tt | 0.262 | 2.59 |
+| ss_cold | 0.118 | 2.88 |
+| ss_hot | 0.256 | 2.21 |
+| ff_cold | 0.348 | 3.26 |
+
+ad_min is at code 11, vtune 0.2 V at every corner. At tt mode_margin is set by the alternate mode at the same end of the range.
+
+A 100 ns enable run at tt outside the project benches (en stepped at 5 ns from a quiet ring, one 10 fC kick on a0 to break the symmetry, code 01, vtune 0.9 V) oscillates from about 25 ns in the desired pattern: A ends in phase, B ends at 180 degrees, mid-points under 1 mV. Between 85 and 100 ns, while the run of the timer ends, it runs at 2528 MHz. A 160 ns run of the same kind gives 2515 MHz between 140 and 160 ns, 0.27% above the 2508 MHz of the run with the coupled nodes tied to their lines.
+
+## Design failures
+
+Figures in this section come from enable runs at tt outside the project benches, unless a bench is named.
+
+- The first gate-bypass switches were pfets with the well on vdd. At vgn (1.1 V) the body effect leaves them no overdrive, the gates stayed near 0.5 V after enable, and the ring did not start. The switches now sit in their own n-well on vgn.
+- The tank rests near vdd while disabled and falls about 0.6 V at enable, which drags the coupled nodes down through their MIMs. We first precharged the lines from vss, and the gate line could not recharge eight gates in time. Lines and coupled nodes now rest at vdd while disabled, so the fall at enable brings them close to their final value.
+- The channel line's precharge was first a head switch and a sink switched on separate signals. The sink stopped half a nanosecond before the head, and the line jumped 0.12 V at the end of the pulse. The precharge now drives the line through one pass switch that opens before the sources stop.
+- At the end of the pulse the precharge sources kicked the diode node by up to 44 mV while the tail line's pass switch was still closed, and vtail settled 8 mV low for microseconds. The pass switches now open first (pulse_bn, early_b), then the bypass switches (pulse_b), then the sources (pulse).
+- A bypass switch directly on a coupled node sees the full swing. Its conduction is not symmetric and its drain junction conducts at the peaks, so the node settled 60 to 140 mV away from the mean that its bias resistor holds, and the carrier 150 ns after enable was 1.2% high. Each bypass is now a resistor in series with a wide switch, the resistor takes the swing, and the carrier 140 to 160 ns after enable is 0.27% above the settled one.
+- The ten-times gate replica used one device of w=40 nf=10 against a standing replica of w=4 nf=1. The kit's threshold shift follows total width, so the precharged line sat 10 mV low. Every scaled replica and mirror is now a repeated unit.
+- With vch fixed at vdd less 0.4 V, the C-V transition fell to about 0.1 V of vtune at ss_cold and each code tuned only 6.3 to 9.4% there (tuning bench, ss_cold). vch now follows 40% of a replica pfet's threshold.
+- The desired gain at code 11, vtune 0.2 V was 2.06 with the first core and 2.46 with the wider one. The band switches, at w=40 and w=80, took about 4% of the tank conductance at code 11, and doubling them brought ad_min to 2.58 (modes bench, tt).
+- With the star at 75 ohm, the alternate mode reached A = 1.1 at code 11, vtune 0.2 V at ss_cold, against a rule limit of 1.0 there (mode_margin -0.075, modes bench). At 50 ohm mode_margin is positive at every corner.
+
+## Open points
+
+- ad_min is 2.21 at ss_hot, under the 2.5 that we meet at tt, where the hot pfets and nfets give less gm for the same tail current.
+- The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick. It has been run at tt only.
+- The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
+- The precharge costs about 4 mA for the length of the run.
