@@ -7,7 +7,6 @@ import pytest
 import phasenoise
 from runlog import InputError
 
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 
 
 # SYNTHETIC
@@ -91,8 +90,8 @@ wrdata {name}.dat v(t)
 """
 
 
-@needs_ngspice
 def test_rlc_oscillator_matches_resistor_noise(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
     folder = str(tmp_path)
     phases = 16
     spacing = 8e-9
@@ -122,3 +121,40 @@ def test_rlc_oscillator_matches_resistor_noise(tmp_path):
     assert phasenoise.dbc(estimate) == pytest.approx(phasenoise.dbc(expected), abs=1.0)
     # sensitivity peaks near 1/(C A), with the sign of -sin
     assert np.max(np.abs(sensitivity)) == pytest.approx(1 / (2e-12 * amplitude), rel=0.15)
+
+
+# FREQUENCY-MODULATED SOURCE
+
+VCO = """* behavioural VCO with a known pushing
+vctl ctl 0 dc {control}
+b1 out 0 v = sin(2 * 3.141592653589793 * (2.5e9 + 150e6 * v(ctl)) * time)
+r1 out 0 1k
+.control
+set num_threads=1
+tran 2p 12n 0 2p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata {name}.dat v(out)
+.endc
+.end
+"""
+
+
+def test_known_fm_source_through_pushing_and_noise(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    folder = str(tmp_path)
+    frequencies = []
+    for control, name in ((0.55, "low"), (0.65, "high")):
+        phasenoise.run_ngspice(VCO.format(control=control, name=name), folder, name)
+        data = phasenoise.load_table(os.path.join(folder, name + ".dat"))
+        frequencies.append(1 / phasenoise.period_near(data[:, 0], data[:, 1], 2e-9, 12e-9))
+    pushing = (frequencies[1] - frequencies[0]) / 0.1
+    assert pushing == pytest.approx(150e6, rel=0.01)
+
+    # a 10 kohm resistor's thermal noise as the control line's density
+    current = phasenoise.device_noise("", "r1 d s 10k", ["d", "s"], [{"d": 0.0, "s": 0.0}], [1e6], folder, "line")
+    density = current[0, 0] * 10e3 ** 2
+    estimate = phasenoise.dbc(phasenoise.slow_part([(pushing, density)], 1e6))
+    expected = 10 * np.log10(150e6 ** 2 * 4 * phasenoise.BOLTZMANN * 300.15 * 10e3 / (2 * 1e6 ** 2))
+    assert estimate == pytest.approx(expected, abs=0.2)

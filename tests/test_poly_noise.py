@@ -28,8 +28,9 @@ echo "density = $&density"
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(MODELS), reason="ngspice or kit missing")
 def test_res_high_po_makes_thermal_noise(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    assert os.path.exists(MODELS), f"no kit models at {MODELS}"
     deck = tmp_path / "poly.sp"
     deck.write_text(DECK.format(models=MODELS))
     result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path)
