@@ -44,8 +44,8 @@ xinv_d1_n pulse_d1 pulse_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.
 xinv_d1_p pulse_d1 pulse_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_d2_n pulse_d2 pulse_d1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_d2_p pulse_d2 pulse_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv_rb_n pulse_rb pulse_d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinv_rb_p pulse_rb pulse_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv_rb_n pulse_rb pulse_d2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the channel replica's head switches
+xinv_rb_p pulse_rb pulse_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xinv_pu_n pulse pulse_rb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv_pu_p pulse pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
@@ -99,45 +99,61 @@ xmvt c0 dv dv vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.
 xrd dv foot0 vss sky130_fd_pr__res_high_po w=0.5 l=30 ; about 21 kohm
 xmfoot0 foot0 en_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the precharge foot switch
 xrfc c0 vch vss sky130_fd_pr__res_high_po w=0.35 l=540
-xcfc vch vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Every volt on vch moves the varactors as a volt on vtune would, and at 1 MHz
+* the eight channel resistors load the line with about 12.5 kohm of their own
+* noise. About 100 pF (four 110 um squares) shunts that to near 200 ohm.
+xcfc0 vch vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110 ; 25 pF each
+xcfc1 vch vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xcfc2 vch vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xcfc3 vch vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xmcup vch en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; line and channels at vdd while disabled
 
 * PRECHARGE MIRROR
-* Runs only during the pulse. Short channels keep its gate charge small
-* enough to slew in a few ns.
+* Runs only during the pulse, ten times the standing pfet mirror with the same
+* l=0.5 units. Short pfets here left the gate line 110 mV low at ss_cold,
+* where their Vsd differs most from the diode's. At 200 uA the node still
+* slews in a few ns.
 xmrefp pulse_src iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 200 uA
 xmpsw pref pulse pulse_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmprefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpoffp pref pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL LINE PRECHARGE
-* Ten diodes at ten times iref. The pass switch carries no current once the
-* line has settled, so its resistance costs no accuracy.
-xmpt rt pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2 mA
-xmnt rt rt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmst rt pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* The pulse shorts the tail filter, so the line ends at the diode's own
+* voltage and the boost follower brings the charge. A replica at ten times
+* iref ended 22 mV low at ss_cold. The switch is wide because it passes
+* 0.9 V with little overdrive at ss_cold.
+xmst iref pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * GATE LINE PRECHARGE
 * Ten replicas at ten times the standing current. The pass switch sits in an
 * n-well on vgn like the bypass switches in the cores.
-xmpg1 g1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 m=8 mult=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 400 uA
+xmpg1 g1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 400 uA
 xmng1 g1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; repeated, since the model's threshold shift follows total width
 xrg1 s1 foot1 vss sky130_fd_pr__res_high_po w=10 l=22.7 ; a tenth of the standing resistor, less the foot switch
 xmfoot1 foot1 pulse vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xmsg g1 early_b vgn vgn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * CHANNEL LINE PRECHARGE
-* The divider repeated fifty times, because the eight channel nodes hold
-* about 80 pF and follow the tank's common-mode step at enable. Every element
+* The divider repeated two hundred times, because the line and the eight
+* channel nodes hold about 190 pF and the channels follow the tank's
+* common-mode step at enable. At fifty times the replica still sagged 28 mV
+* under the charging current at the end of the pulse (ss_cold). Every element
 * is the standing one repeated or scaled, so the ratio holds at every corner.
 * The foot switch keeps the replica from pulling the line down through the
 * pass switch while disabled.
-xmhead1 head1 pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrc1 head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35 ; a fiftieth of the standing resistors
-xmvt1 c1 dv1 dv1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 m=50 mult=50 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xrd1 dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
-xmfoot2 foot2 pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpc c1 early_b vch vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.4
+xmhead1 head1 pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 m=200 mult=200 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrc1a head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35 ; four fiftieths of the standing resistors
+xrc1b head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35
+xrc1c head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35
+xrc1d head1 c1 vss sky130_fd_pr__res_high_po w=25 l=20.35
+xmvt1 c1 dv1 dv1 vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 m=200 mult=200 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrd1a dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
+xrd1b dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
+xrd1c dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
+xrd1d dv1 foot2 vss sky130_fd_pr__res_high_po w=25 l=30.65
+xmfoot2 foot2 pulse vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=200 mult=200 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpc c1 early_b vch vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
 
 * WIRE LOADS
 cw_en_b en_b vss 3f
@@ -154,17 +170,16 @@ cw_s0 s0 vss 2f
 cw_c0 c0 vss 3f
 cw_pulse_src pulse_src vss 2f
 cw_pref pref vss 10f
-cw_rt rt vss 10f
 cw_g1 g1 vss 5f
 cw_s1 s1 vss 3f
 cw_foot1 foot1 vss 3f
 cw_head0 head0 vss 2f
-cw_head1 head1 vss 10f
-cw_c1 c1 vss 10f
+cw_head1 head1 vss 30f
+cw_c1 c1 vss 30f
 cw_dv dv vss 2f
-cw_dv1 dv1 vss 10f
+cw_dv1 dv1 vss 30f
 cw_foot0 foot0 vss 1f
-cw_foot2 foot2 vss 5f
+cw_foot2 foot2 vss 15f
 cw_nor2_mid nor2_mid vss 1f
 cw_nor3_mid nor3_mid vss 1f
 cw_pulse_bn pulse_bn vss 5f

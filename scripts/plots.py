@@ -1,0 +1,314 @@
+import argparse
+import io
+import math
+import os
+import re
+import sys
+import tomllib
+
+import numpy as np
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+from PIL import Image
+
+from linefit import line_error_pct
+from runlog import NUMBER, InputError, fail, read_points
+
+CODES = ("00", "01", "10", "11")
+BAND_MHZ = (2450.0, 2550.0)
+OFFSET_HZ = 1e6
+CODE_COLOURS = {"00": "tab:blue", "01": "tab:orange", "10": "tab:green", "11": "tab:red"}
+CORNER_STYLES = ["--", ":", "-."]
+
+
+# RUN FOLDERS
+
+def corner_names(limits):
+    try:
+        with open(limits, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"cannot read the corners from {limits}: {error}")
+    names = [corner.get("name") for corner in table.get("corner", [])]
+    if not names or None in names or "tt" not in names:
+        raise InputError(f"{limits} lists no corners, or no tt corner")
+    return names
+
+
+def run_file(runs, bench, corner, name):
+    folder = os.path.join(runs, bench, corner)
+    if not os.path.isdir(folder):
+        raise InputError(f"no run folder {folder}")
+    path = os.path.join(folder, name)
+    if not os.path.isfile(path):
+        raise InputError(f"no {name} in {folder}")
+    return path
+
+
+# READERS
+
+def read_figure(path, name):
+    """The one value printed as `name = number`."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}")
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if not values:
+        raise InputError(f"{path} prints no {name}")
+    if len(values) > 1:
+        raise InputError(f"{path} prints {name} {len(values)} times")
+    if not re.fullmatch(NUMBER, values[0]):
+        raise InputError(f"{name} in {path} is not a number: {values[0]}")
+    return float(values[0])
+
+
+def read_supply(deck):
+    """The supply that signoff set in a run deck (`.param vdd=...`)."""
+    try:
+        text = open(deck).read()
+    except OSError as error:
+        raise InputError(f"cannot read {deck}: {error}")
+    match = re.search(rf"^\.param\s+vdd\s*=\s*({NUMBER})\s*$", text, re.M | re.I)
+    if not match:
+        raise InputError(f"{deck} sets no vdd")
+    return float(match.group(1))
+
+
+def read_curves(path):
+    """Vtune and carrier in MHz for each band code, in rising Vtune."""
+    curves = {}
+    for point in read_points(path, ["code", "vtune", "f_mhz"]):
+        curves.setdefault(point["code"], []).append((float(point["vtune"]), float(point["f_mhz"])))
+    missing = [code for code in CODES if code not in curves]
+    if missing:
+        raise InputError(f"{path} has no points for code {', '.join(missing)}")
+    result = {}
+    for code in CODES:
+        points = sorted(curves[code])
+        vtune = np.array([v for v, _ in points])
+        if vtune.size < 2 or np.unique(vtune).size != vtune.size:
+            raise InputError(f"code {code} in {path} needs two or more distinct Vtune points")
+        result[code] = (vtune, np.array([f for _, f in points]))
+    return result
+
+
+def read_detector(path):
+    points = read_points(path, ["amp_vpp", "det_v"])
+    amplitude = np.array([float(p["amp_vpp"]) for p in points])
+    output = np.array([float(p["det_v"]) for p in points])
+    order = np.argsort(amplitude)
+    return amplitude[order], output[order]
+
+
+SOURCE_LINE = re.compile(rf"^\s+(fast|slow)\s+(.+?)\s+({NUMBER}) dBc/Hz\s*$")
+CARRIER_LINE = re.compile(rf"^carrier at code \d+, Vtune ({NUMBER}) V: ({NUMBER}) MHz\s*$")
+BLOCK_LINE = re.compile(rf"^Vtune ({NUMBER}) V: slow ({NUMBER}), total ({NUMBER}) dBc/Hz\s*$")
+
+
+def read_breakdown(path):
+    """The phase-noise estimate's sources at the Vtune point that sets pn_1mhz_dbc."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}")
+    fast, blocks, sweep = [], {}, {}
+    fast_total = None
+    fast_vtune = None
+    worst = None
+    vtune = None
+    for line in lines:
+        carrier = CARRIER_LINE.match(line)
+        if carrier:
+            fast_vtune = float(carrier.group(1))
+            continue
+        if line.startswith("tuning sweep at code 01:"):
+            words = line.split(":", 1)[1].split()
+            if len(words) % 2:
+                raise InputError(f"unpaired tuning sweep in {path}")
+            for setting, frequency in zip(words[0::2], words[1::2]):
+                if not (setting.endswith("V") and re.fullmatch(NUMBER, setting[:-1])
+                        and re.fullmatch(NUMBER, frequency)):
+                    raise InputError(f"garbled tuning sweep in {path}: {line}")
+                sweep[float(setting[:-1])] = float(frequency)
+            continue
+        block = BLOCK_LINE.match(line)
+        if block:
+            vtune = float(block.group(1))
+            blocks[vtune] = {"slow": float(block.group(2)), "total": float(block.group(3)),
+                             "sources": [], "printed": None}
+            continue
+        if line.startswith("pn_vtune_dbc"):
+            if vtune is None:
+                raise InputError(f"pn_vtune_dbc before any Vtune block in {path}")
+            blocks[vtune]["printed"] = figure_value(line, path)
+            continue
+        if line.startswith("pn_1mhz_dbc"):
+            worst = figure_value(line, path)
+            continue
+        if re.match(r"^\s+(fast|slow)\s", line):
+            source = SOURCE_LINE.match(line)
+            if not source:
+                raise InputError(f"garbled source line in {path}: {line.strip()}")
+            kind, label, value = source.group(1), source.group(2), float(source.group(3))
+            label = re.split(r"\s+K\s", label)[0].strip()
+            if kind == "fast" and label == "total":
+                fast_total = value
+            elif kind == "fast":
+                fast.append((label, value))
+            elif vtune is None:
+                raise InputError(f"slow source before any Vtune block in {path}")
+            else:
+                blocks[vtune]["sources"].append((label, value))
+    if worst is None:
+        raise InputError(f"{path} prints no pn_1mhz_dbc")
+    if fast_vtune is None:
+        raise InputError(f"{path} gives no Vtune for its fast part")
+    if not fast or fast_total is None:
+        raise InputError(f"{path} has no fast sources or no fast total")
+    if not blocks or any(not b["sources"] or b["printed"] is None for b in blocks.values()):
+        raise InputError(f"{path} has a Vtune block without sources or without pn_vtune_dbc")
+    matches = [v for v, b in blocks.items() if abs(b["printed"] - worst) < 0.005]
+    if not matches:
+        raise InputError(f"no Vtune block of {path} gives pn_1mhz_dbc {worst}")
+    vtune = matches[0]
+    if vtune not in sweep:
+        raise InputError(f"{path} has no carrier at Vtune {vtune} V in its tuning sweep")
+    return {"pn_1mhz_dbc": worst, "vtune": vtune, "carrier_mhz": sweep[vtune], "fast": fast,
+            "fast_vtune": fast_vtune, "fast_total": fast_total, "slow": blocks[vtune]["sources"],
+            "slow_total": blocks[vtune]["slow"], "total": blocks[vtune]["total"]}
+
+
+def figure_value(line, path):
+    words = line.split("=")
+    if len(words) != 2 or not re.fullmatch(NUMBER, words[1].strip()):
+        raise InputError(f"garbled figure in {path}: {line}")
+    return float(words[1])
+
+
+def fom_db(phase_noise_dbc, carrier_hz, offset_hz, power_w):
+    if power_w <= 0 or carrier_hz <= 0 or offset_hz <= 0:
+        raise InputError("the figure of merit needs a positive carrier, offset and power")
+    return -phase_noise_dbc + 20 * math.log10(carrier_hz / offset_hz) - 10 * math.log10(power_w / 1e-3)
+
+
+# PLOTS
+
+def save(figure, path):
+    # Reduce to a palette so that each plot stays well under 60 kB.
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=100)
+    plt.close(figure)
+    buffer.seek(0)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    image.save(path, optimize=True)
+
+
+def plot_tuning(curves, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    axes.axhspan(BAND_MHZ[0] / 1e3, BAND_MHZ[1] / 1e3, color="0.88", zorder=0, label="2.45 to 2.55 GHz")
+    others = [corner for corner in curves if corner != "tt"]
+    for index, corner in enumerate(others):
+        style = CORNER_STYLES[index % len(CORNER_STYLES)]
+        for code in CODES:
+            vtune, frequency = curves[corner][code]
+            axes.plot(vtune, frequency / 1e3, style, color=CODE_COLOURS[code], alpha=0.4, linewidth=1)
+        axes.plot([], [], style, color="0.5", linewidth=1, label=corner)
+    for code in CODES:
+        vtune, frequency = curves["tt"][code]
+        axes.plot(vtune, frequency / 1e3, "-o", color=CODE_COLOURS[code], markersize=3.5, linewidth=1.6,
+                  label=f"code {code}, tt")
+    axes.set_xlabel("Vtune (V)")
+    axes.set_ylabel("Carrier (GHz)")
+    axes.set_title("Carrier against Vtune at each band code (schematic)")
+    axes.set_axisbelow(True)
+    axes.grid(True, color="0.92")
+    axes.legend(fontsize=7.5, ncol=2, loc="upper left")
+    save(figure, path)
+
+
+def plot_detector(detector, path):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    for index, (corner, (amplitude, output)) in enumerate(detector.items()):
+        error, slope, offset = line_error_pct(amplitude, output)
+        colour = f"C{index}"
+        axes.plot(amplitude, output, "o", color=colour, markersize=4,
+                  label=f"{corner}: {slope:.3f} V/Vpp, worst {error:.2f}% off the line")
+        span = np.array([amplitude.min(), amplitude.max()])
+        axes.plot(span, slope * span + offset, "-", color=colour, linewidth=1)
+    axes.set_xlabel("Differential amplitude (Vpp)")
+    axes.set_ylabel("det_out (V)")
+    axes.set_title("Peak detector output and fitted line at each corner (schematic)")
+    axes.grid(True, color="0.92")
+    axes.legend(fontsize=7.5, loc="upper left")
+    save(figure, path)
+
+
+def plot_pnoise(breakdown, path):
+    rows = [(f"{label} (fast)", value, "tab:blue") for label, value in breakdown["fast"]]
+    rows += [(f"{label} (slow)", value, "tab:orange") for label, value in breakdown["slow"]]
+    rows += [("fast total", breakdown["fast_total"], "0.45"), ("slow total", breakdown["slow_total"], "0.45"),
+             ("total", breakdown["total"], "0.15")]
+    values = np.array([value for _, value, _ in rows])
+    floor = 10 * math.floor((values.min() - 5) / 10)
+    figure, axes = plt.subplots(figsize=(6.4, 0.26 * len(rows) + 1.4))
+    positions = np.arange(len(rows))[::-1]
+    axes.barh(positions, values - floor, left=floor, color=[colour for _, _, colour in rows], height=0.7)
+    for position, value in zip(positions, values):
+        axes.text(value + 0.4, position, f"{value:.1f}", va="center", fontsize=7.5)
+    axes.set_yticks(positions, [label for label, _, _ in rows], fontsize=8)
+    axes.set_xlim(floor, 10 * math.ceil((values.max() + 6) / 10))
+    axes.set_xlabel("Phase noise at 1 MHz (dBc/Hz)")
+    axes.set_title("Phase noise at 1 MHz by source, tt (schematic, estimate)\n"
+                   f"fast sources at Vtune {breakdown['fast_vtune']:g} V, slow sources at {breakdown['vtune']:g} V",
+                   fontsize=9.5)
+    axes.set_axisbelow(True)
+    axes.grid(True, axis="x", color="0.92")
+    save(figure, path)
+
+
+# MAIN
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", default="build/signoff/belcross/spec")
+    parser.add_argument("--limits", default="signoff/belcross.limits.toml")
+    parser.add_argument("--out", default="doc/img")
+    args = parser.parse_args()
+    try:
+        corners = corner_names(args.limits)
+        curves = {corner: read_curves(run_file(args.runs, "curves", corner, "run.log")) for corner in corners}
+        detector = {corner: read_detector(run_file(args.runs, "detector", corner, "run.log")) for corner in corners}
+        breakdown = read_breakdown(run_file(args.runs, "pnoise", "tt", "command.log"))
+        ring = {corner: read_figure(run_file(args.runs, "curves", corner, "run.log"), "ring_idd_ma")
+                for corner in corners}
+        slope = {corner: read_figure(run_file(args.runs, "curves", corner, "run.log"), "kvco_max_mhz_per_v")
+                 for corner in corners}
+        ring_ma = ring["tt"]
+        vdd = read_supply(run_file(args.runs, "curves", "tt", "run.sp"))
+        if ring_ma <= 0:
+            raise InputError(f"ring_idd_ma is {ring_ma}, not a positive current")
+        power = ring_ma * 1e-3 * vdd
+        fom = fom_db(breakdown["pn_1mhz_dbc"], breakdown["carrier_mhz"] * 1e6, OFFSET_HZ, power)
+        os.makedirs(args.out, exist_ok=True)
+        plot_tuning(curves, os.path.join(args.out, "tuning.png"))
+        plot_detector(detector, os.path.join(args.out, "detector.png"))
+        plot_pnoise(breakdown, os.path.join(args.out, "pnoise.png"))
+    except InputError as error:
+        fail(str(error))
+    for corner in corners:
+        ranges = ", ".join(f"code {code} {curves[corner][code][1].min():.0f} to {curves[corner][code][1].max():.0f}"
+                           for code in CODES)
+        print(f"{corner}: ring_idd_ma {ring[corner]:.3f}, kvco_max_mhz_per_v {slope[corner]:.0f}, MHz {ranges}")
+    print(f"ring_power_mw = {power * 1e3:.2f}")
+    print(f"fom_pn_dbc = {breakdown['pn_1mhz_dbc']:.2f}")
+    print(f"fom_vtune_v = {breakdown['vtune']:g}")
+    print(f"fom_carrier_mhz = {breakdown['carrier_mhz']:.1f}")
+    print(f"fom_db = {fom:.1f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -43,12 +43,14 @@ On a fresh machine, the whole macro at typical, with its figures printed:
 
     python3 -m pip install -r requirements.txt && make typical
 
-and the tests with the whole sign-off run, as CI runs them:
+and the tests with the whole sign-off run, as CI runs them (`.ci/run` installs the same
+packages and calls this):
 
-    bash .ci/run
+    python3 -m pip install -r requirements.txt && make test
 
 `make test` builds the cosimulation model, runs the unit tests, prints `signoff/pending`
-and runs `signoff run signoff/belcross.toml` over all four corners.
+and runs `signoff run signoff/belcross.toml` over all four corners, about half an hour on
+eight cores.
 
 BENCH_TIMES
 
