@@ -17,7 +17,9 @@ OFFSET_HZ = 1e6
 PHASES = 16
 SPACING = 10e-9
 SETTLE = 30e-9
-CHARGE = 20e-15
+CHARGE = 50e-15
+LINEARITY_LIMIT = 0.25      # double charge against single, and the removed even part, as shares of the peak
+KICK_STEP = 4e-12        # kicked and reference runs, whose phase difference is the reading
 SLOW_SETTLE = 24e-9
 SLOW_READ = 8e-9
 PUSH_CURRENT = {"vgn": 100e-9, "vch": 100e-9, "vtail": 20e-9}
@@ -126,9 +128,9 @@ class Bench:
 
 # FAST PART
 
-def transient_control(name, stop, signals):
+def transient_control(name, stop, signals, step=10e-12):
     saves = " ".join(f"v({signal})" for signal in signals)
-    return "\n".join([f"save {saves}", f"tran 5p {stop:.4e} 0 10p", "linearize",
+    return "\n".join([f"save {saves}", f"tran {step / 2:.3g} {stop:.4e} 0 {step:.3g}", "linearize",
                       "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.dat {saves}"])
 
 
@@ -142,22 +144,37 @@ def sensitivities(bench, code, vtune):
     """Differential sensitivity of core 0's port, the signals at each kick, the carrier and the kick linearity."""
     stop = SETTLE + (PHASES + 1) * SPACING
     params = f"alterparam code1={code[0]}\nalterparam code0={code[1]}\nalterparam vtune_v={vtune}\nreset\n"
-    bench.run("reference", "", params + transient_control("reference", stop, SIGNALS))
+    bench.run("locate", "", params + transient_control("locate", stop, SIGNALS[:2], KICK_STEP))
+    located = bench.table("locate.dat")
+    kicks = phasenoise.kick_times(located[:, 0], located[:, 1] - located[:, 2], SETTLE, SPACING, PHASES)
+
+    # the reference carries the same kick source with no charge, so both runs step alike
+    bench.run("reference", kick_lines(kicks, 0.0), params + transient_control("reference", stop, SIGNALS, KICK_STEP))
     reference = bench.table("reference.dat")
     time = reference[:, 0]
     carrier = reference[:, 1] - reference[:, 2]
-    kicks = phasenoise.kick_times(time, carrier, SETTLE, SPACING, PHASES)
     period = phasenoise.period_near(time, carrier, SETTLE, stop)
 
     def kicked(charge, name):
-        bench.run(name, kick_lines(kicks, charge), params + transient_control(name, stop, SIGNALS[:2]))
+        bench.run(name, kick_lines(kicks, charge), params + transient_control(name, stop, SIGNALS[:2], KICK_STEP))
         data = bench.table(name + ".dat")
         steps = phasenoise.phase_steps((time, data[:, 0]), carrier, data[:, 1] - data[:, 2], kicks, SPACING)
         return steps / charge
 
-    port = kicked(CHARGE, "kick_port")
+    measured = kicked(CHARGE, "kick_port")
     double = kicked(2 * CHARGE, "kick_port_double")
-    linearity = float(np.max(np.abs(double - port)) / np.max(np.abs(port)))
+    linearity = float(np.max(np.abs(double - measured)) / np.max(np.abs(measured)))
+
+    # a symmetric ring's port sensitivity changes sign over half a period; the part that
+    # does not is drift of the slow nodes between kicks, which the slow terms carry
+    half = PHASES // 2
+    port = (measured - np.roll(measured, -half)) / 2
+    even = float(np.max(np.abs(measured - port)) / np.max(np.abs(measured)))
+    print("port sensitivity (ps/fC): " + " ".join(f"{value * 1e-12:.4f}" for value in measured))
+    print(f"part that keeps its sign over half a period, removed: {even * 100:.1f}% of the peak")
+    if linearity > LINEARITY_LIMIT or even > LINEARITY_LIMIT:
+        raise InputError(f"the kicks do not give a clean sensitivity (linearity {linearity * 100:.0f}%, "
+                         f"even part {even * 100:.0f}% of the peak)")
     state = {signal: np.interp(kicks, time, reference[:, index + 1]) for index, signal in enumerate(SIGNALS)}
     return port, state, 1 / period, linearity
 

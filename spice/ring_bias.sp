@@ -68,7 +68,8 @@ xmboost vdd boost iref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.
 
 * TAIL LINE
 xrft iref vtail vss sky130_fd_pr__res_high_po w=0.35 l=540 ; about 500 kohm
-xcft vtail vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70 ; 10 pF, corner near 25 kHz with the tail gates
+xcft0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 ; 15 pF each, 34 pF with the tail gates, so the resistor's noise at 1 MHz is 8 dB under a 10 pF line
+xcft1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86
 xmtoff vtail en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * STANDING PFET MIRROR
@@ -109,21 +110,24 @@ xcfc3 vch vss sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xmcup vch en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; line and channels at vdd while disabled
 
 * PRECHARGE MIRROR
-* Runs only during the pulse, ten times the standing pfet mirror with the same
-* l=0.5 units. Short pfets here left the gate line 110 mV low at ss_cold,
-* where their Vsd differs most from the diode's. At 200 uA the node still
-* slews in a few ns.
-xmrefp pulse_src iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 200 uA
-xmpsw pref pulse pulse_src vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmprefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Runs only during the pulse, built from the standing pfet mirror's l=0.5
+* unit at its current density. Short pfets here left the gate line 110 mV
+* and the tail line 22 mV low at ss_cold, where their Vsd differs most from
+* the diode's. At 400 uA the node slews across its 5 pF of gates in about 10 ns.
+xmrefp pulse_src iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 400 uA
+xmpsw pref pulse pulse_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmprefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpoffp pref pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL LINE PRECHARGE
-* The pulse shorts the tail filter, so the line ends at the diode's own
-* voltage and the boost follower brings the charge. A replica at ten times
-* iref ended 22 mV low at ss_cold. The switch is wide because it passes
-* 0.9 V with little overdrive at ss_cold.
-xmst iref pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* Ten diodes at ten times iref. The pass switch carries no current once the
+* line has settled, so its resistance costs no accuracy. It is wide because
+* it passes 0.9 V with little overdrive at ss_cold. Tying the line to the
+* diode node instead loaded iref with the 34 pF line, and at ss_cold the
+* gate line and the ring had not started by the end of the pulse.
+xmpt rt pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 mA
+xmnt rt rt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmst rt pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * GATE LINE PRECHARGE
 * Ten replicas at ten times the standing current. The pass switch sits in an
@@ -169,7 +173,8 @@ cw_g0 g0 vss 3f
 cw_s0 s0 vss 2f
 cw_c0 c0 vss 3f
 cw_pulse_src pulse_src vss 2f
-cw_pref pref vss 10f
+cw_pref pref vss 20f
+cw_rt rt vss 10f
 cw_g1 g1 vss 5f
 cw_s1 s1 vss 3f
 cw_foot1 foot1 vss 3f

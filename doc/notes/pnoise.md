@@ -18,3 +18,20 @@ noise is a slow term with a quarter of the tail line's pushing.
 `.save` lines in a deck also restrict what `.noise` keeps, and the analysis then stops
 with "no data saved". The decks now run .noise first and set `save` in `.control` before
 each transient.
+
+## The kicked runs wandered apart between kicks
+With 20 fC kicks and a 10 ps maximum step, four runs at tt on unchanged cores gave a fast
+part of -114.9, -111.9, -114.4 and -113.4 dBc/Hz, and the double-charge check read 40 to
+116% of the peak sensitivity. Between kicks the phase difference from the reference
+wandered by tens of mrad against a 7 mrad step. The kick source's breakpoints made the
+kicked run step differently from the reference, and each difference in step left its own
+phase error.
+
+We now find the kick times in a first run, give the reference the same kick source with
+no charge so that both runs meet the same breakpoints, cap the step at 4 ps in those runs,
+and kick with 50 fC. A symmetric ring's port sensitivity changes sign over half a period,
+so the part that does not (the drift of the slow nodes between kicks, which the slow terms
+already carry) is removed and printed. The bench fails if the double-charge check or that
+removed part exceeds 25% of the peak. On the ring as it stood at 06:55 (pnoise, tt,
+schematic, estimate) the check read 8.0%, the removed part 6.8%, the fast part -122.8 and
+the whole estimate -116.6 dBc/Hz.

@@ -117,3 +117,64 @@ Figures in this section come from enable runs at tt outside the project benches,
 - The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick. It has been run at tt only.
 - The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
 - The precharge costs about 4 mA for the length of the run.
+
+## Phase-noise row
+
+The bias lines were the first place to look, because the estimate's slow part set the worst point. At vtune 0.4 V the channel line vch gave -107.1 dBc/Hz on its own (pnoise bench, tt, schematic, estimate). Any volt on vch moves the varactors as a volt on vtune does, and at 1 MHz the eight 100 kohm channel resistors load the line with about 12.5 kohm of their own noise, since each reaches AC ground through its channel's 11 pF. The line's 10 pF did little against that.
+
+Every figure below is from the pnoise bench on the schematic and is an estimate. The figure is the worst of the three vtune points.
+
+| Step | Change | pn_1mhz_dbc | Corner | Worst point and its main terms |
+|---|---|---|---|---|
+| before | ring as in the results above | -106.20 | tt | 0.4 V: channel line -107.1, fast -114.9 |
+| attempt 1 | vch filter 10 pF to about 100 pF (four 110 um MIMs, 48,400 um2), channel precharge at two hundred times | -110.67 | tt | 0.4 V: fast -111.9, channel line -122.7 (S_v 10.7 to 1.81 nV/rtHz) |
+| attempt 2 | vtail filter 10 pF to 30 pF (two 86 um MIMs, 14,800 um2), line tied to the diode node during the pulse | -112.78 | tt | 0.4 and 1.6 V: fast -114.4, tail line at 1.6 V -122.0 to -128.4 (S_v 2.20 to 0.87 nV/rtHz) |
+| attempt 3 | as attempt 2, with the tail line precharged by a ten-times replica again | -112.07 | tt | 0.4 and 1.6 V: fast -113.4, slow -117.8 |
+| attempt 3 | the same circuit | -117.01 | ss_hot | 1.6 V: fast -122.4, tail devices -120.5, gate line -126.1 |
+
+Attempt 2 broke start-up at ss_cold (startup bench, schematic). The diode node had to charge the 34 pF line, so iref, the gate line and everything mirrored from them crawled, and the enable run had not started to oscillate by 150 ns (startup_ns 1000). Attempt 3 keeps the larger capacitor and drives the line from its own replica again, which works (see below). Attempt 2's noise figure stands only as a measure of the capacitor, because the noise analysis sees no difference between the two precharge schemes.
+
+The fast part does not repeat. With the cores, tank and band bank unchanged it read -114.9, -111.9, -114.4 and -113.4 dBc/Hz in four runs at tt, and the kick linearity check (double charge against single) read 116.5%, 59.0%, 41.5% and 39.9% of the peak sensitivity. The phase difference between a kicked run and the reference wanders by tens of mrad between kicks, against a step near 7 mrad from a 20 fC kick, and the sixteen samples do not form a smooth sensitivity function. The nfet flicker terms, which take the mean of the sensitivity, carry most of that scatter. The fast part should therefore be read as about -113 +/- 2 dB until the estimate's kicks are made larger than this wander.
+
+What is left at the worst point (0.4 and 1.6 V, tt) after attempt 3:
+
+- the fast part, -113.4, mostly the nfet pair's flicker;
+- the tail devices' own noise, -119.1 at 1.6 V, which only a larger tail area (with the mirror diode's unit changed to match) would lower;
+- the sixteen coupled-node resistors, -121.6 at 0.4 V, which fall with larger resistors at the cost of slower recovery.
+
+## Settling after enable
+
+settle_error_pct at ss_cold was 0.80% (startup bench, ss_cold, schematic). An enable run with the bias nodes saved (outside the project benches, ss_cold) showed that every line ended the pulse off its standing value, and each then recovers through its 500 kohm filter for microseconds:
+
+| Line at 150 ns | Error | Cause |
+|---|---|---|
+| vtail | -37 mV | the replica's short pfet mirror gave too little current, and the pass switch had little overdrive at 0.9 V |
+| vgn | -120 mV | the same short pfet mirror, 112 mV low on the replica alone |
+| vch | -29 mV | the fifty-times divider sagged under the charging current of the eight channels |
+
+The settled reference of that bench starts from the enable run's tank mean, so it was off too (its coupled nodes about 30 mV above their lines).
+
+Fixes, all in ring_bias:
+
+- the precharge pfet mirror now uses the standing mirror's w=8 l=0.5 unit at the same density (twenty copies on 400 uA, twenty for the gate replica, a hundred for the tail replica);
+- the tail pass switch is w=80;
+- the channel replica is the divider repeated two hundred times, with a w=200 pass switch.
+
+| Step | settle_error_pct | Corner | startup_ns |
+|---|---|---|---|
+| before | 0.804 | ss_cold | 81 |
+| precharge fixes with attempt 1 | 0.101 | ss_cold | 86 |
+| attempt 3 | 0.296 | ss_cold | 75 |
+| attempt 3 | 0.022 | tt | 55 |
+
+All from the startup bench on the schematic, with no mismatch samples. The gate line is still about 90 mV low at 150 ns at ss_cold (scratch enable run with attempt 1, ss_cold), because its pfet pass switch and the core bypass switches have little overdrive at -40 C. It moves the carrier little (its pushing is under 12 MHz/V below vtune 0.5 V), but it lowers the amplitude at 150 ns by about 5%.
+
+With attempt 3 in place the other rows at tt still hold (schematic, one run each at tt):
+
+| Bench | Figures |
+|---|---|
+| tuning | cover_mhz 130.2, code tuning 13.64 to 16.32%, lowest swing 1.487 Vpp |
+| modes | mode_margin 0.262, ad_min 2.585 |
+| system | f_carrier_mhz 2498.0, idd_ma 12.86, divide_count 16, count_error 0 |
+
+The system run was made with attempt 2, which has the same standing circuit as attempt 3 and differs only in how the tail line is precharged. The reenable and headroom benches have not been run since these changes.
