@@ -123,6 +123,18 @@ alterparam seed_b3=-0.2
 alterparam settle_force=1
 reset
 tran 5p 40n 0 20p
+
+* The enable run's tank level carries its own slow bias error, so the settled run is
+* repeated once from its own level.
+meas tran settled_level avg v(a0) from=20n to=40n
+if settled_level < 0.2
+  echo "error: no tank level in the settled run"
+  quit 1
+end
+alterparam tank_mean=$&settled_level
+destroy all
+reset
+tran 5p 40n 0 20p
 linearize
 wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
 destroy all

@@ -39,3 +39,11 @@ amplitude of at least 0.1 V is now needed before a window counts, and the test
 A run that does not hold the desired mode at its end now scores 1000 ns, so startup_ns
 fails whenever any of the four runs ends in the wrong mode. It used to score its own
 length, which let a 120 ns failure plus a 20 ns seeded run pass the 150 ns row.
+
+## The settled reference took the enable run's error with it
+The settled reference started from the tank level of the enable run's last 40 ns. At the
+slow cold corner that run's gate line was still about 90 mV low at 150 ns, so its tank
+level was too, and the reference carried part of the same error: settle_error_pct read
+0.296% there. The reference run is now repeated once from its own tank level (0.850 V
+from the enable run, 0.867 V from the first reference run), which read 0.006% (startup,
+ss_cold, schematic, no mismatch samples).
