@@ -22,21 +22,22 @@ in ``signoff/pending``.
      - binding rows untested
      - The start-up bench runs the enable step and, separately, a biased ring seeded
        in the parasitic pattern; startup_ns adds the two.
-     - ``startup`` bench, four runs; met at tt on the schematic
+     - ``startup`` bench, four runs, every corner and seed; met on the schematic
    * - DR2
      - The 60% excess-gain rule allowed A_p = 2.2 against A_d = 3, where a saturated
        parasitic state survives.
      - breaks start-up rows
      - Every parasitic mode has A_p below 1, or at most 1.6 A_d/(A_d + 1) and
        0.35 A_d, at every code and Vtune end.
-     - ``modes`` bench, row ``mode_rule``; corner-star fault open
+     - ``modes`` bench, row ``mode_rule``, met at tt; other corners and the
+       corner-star fault open
    * - DR3
      - Core-port phase and dc offset alone pass the alternate mode.
      - rows pass on the wrong mode
      - The recogniser needs slab-end and core-port antiphase, quiet mid-points,
        equal core swings and no second tone within 20 dB.
      - ``tests/test_recognise.py`` on desired, alternate, rotating and standing
-       quadrature patterns; met
+       quadrature patterns; passes
    * - DR4
      - With div_clk stopped the counter never handed back done, or kept an old count.
      - broken block
@@ -48,83 +49,86 @@ in ``signoff/pending``.
      - The 300 ns system run ended before done.
      - binding row fails
      - rst_n at 10 ns, start at 65 ns, 420 ns run.
-     - ``system`` bench prints done_ns
+     - ``system`` bench prints done_ns (380 ns at every corner); met
    * - DR6
      - The swing was sized at 2.5 GHz but is judged at every code and Vtune end, and
        falls below 1 Vpp at code 11 low end at ss.
      - breaks the swing row
      - Tails at 2.1 mA, sized at the lowest frequency.
-     - ``tuning`` bench, swing_vpp at every run
+     - ``tuning`` bench, swing_vpp at every run; met, 1.32 Vpp at worst
    * - DR7
      - At ss_cold the pair thresholds leave a dc cross-coupled core's tail in triode,
        and the detector followers lose their sink.
      - broken block at ss_cold
      - nfet gates MIM-coupled and biased; detector inputs coupled and biased; tail
        Vds,sat plus 50 mV.
-     - ``headroom`` bench (tail_headroom row); ``detector`` bench at ss_cold
+     - ``headroom`` bench (tail_headroom row, 175 mV at worst); ``detector``
+       bench at ss_cold; met
    * - DR8
      - The mirror diode's noise reaches all four tails coherently; a 40 ns filter
        does nothing at 1 MHz.
      - breaks the noise budget
      - Bias lines filtered for 1 MHz, precharged by a pulse after en.
-     - ``pnoise`` breakdown by line; ``startup`` from en
+     - ``pnoise`` breakdown; done by line; ``startup`` from en; met
    * - DR9
      - A kick on a slow node leaves its frequency offset long after the read-out.
      - wrong binding figure
      - Slow nodes are not kicked; K from pushing and S_v from .noise.
-     - ``tests/test_phasenoise.py`` (known FM source); ``pnoise`` breakdown
+     - ``tests/test_phasenoise.py`` (known FM source); ``pnoise`` breakdown;
+       passes
    * - DR10
      - The estimate kicked 12 sources at 32 phases, far past the CPU budget.
      - breaks CI
      - Nodes kicked, not sources, at 16 phases, 10 ns apart in one run.
-     - bench times in ``README.md``
+     - bench times in ``README.md``; the whole run takes 23 minutes
    * - DR11
      - 9% tuning steps overlapped by 1.042 against 1.041 needed.
      - binding row without margin
      - Each code tunes at least 11%.
-     - ``tuning`` bench, rows ``band_coverage`` and ``code_tuning``
+     - ``tuning`` bench, rows ``band_coverage`` and ``code_tuning``; met
    * - DR12
      - The figure of merit was misstated.
      - arithmetic
      - Restated with the ring's power.
-     - datasheet FoM, from the ``pnoise`` run
+     - datasheet FoM, from the ``pnoise`` and ``curves`` runs
    * - DR13
      - The quadrature modes at 2.40 GHz need only about twice the desired mode's
        conductance, and nothing at the mid-points touches them.
      - breaks start-up rows
      - Corner star from every slab end to its kind's centre point.
-     - ``modes`` bench; startup seeded in the quadrature pattern; met at tt
+     - ``modes`` bench at tt; startup seeded in the quadrature pattern at every
+       corner; met
    * - DR14
      - Shorting a filter resistor does not charge the line; iref must still charge
        its capacitance.
      - breaks start-up or noise
      - Replica branches at ten times the standing current precharge the lines
        during the pulse.
-     - ``startup`` bench from en; ``pnoise`` breakdown
+     - ``startup`` bench from en; ``pnoise`` breakdown; met
    * - DR15
      - The tank's common-mode step at en leaves the coupled nodes off bias for
        microseconds, which the pattern checks do not see.
      - broken block at en
      - The pulse also shorts the coupled nodes' bias resistors; carrier error at
        150 ns held within 0.5%.
-     - ``startup`` bench, row ``settle_error``
+     - ``startup`` bench, row ``settle_error``; met, 0.13% at worst
    * - DR16
      - The quadrature seed at the low end decays by itself; parasitic modes can grow
        only at the high end.
      - binding rows untested
      - Seeded runs at both ends of the range; recogniser fails a second tone.
-     - ``startup`` bench's four runs; ``modes`` bench at both ends
+     - ``startup`` bench's four runs; ``modes`` bench at both ends; met
    * - DR17
      - The estimate still kicked the coupled nodes, whose time constants reach 4 us.
      - wrong binding figure
      - Only nodes with a dc time constant under a fifth of the kick spacing are
        kicked; each coupled node's resistor is a slow term with its own K.
-     - ``pnoise`` breakdown
+     - ``pnoise`` breakdown; done
    * - DR18
      - An RC-timed pulse gives no pulse after a short low on en.
      - breaks start-up on re-enable
      - The timing node is reset while en is low.
-     - ``reenable`` bench at tt and ss_cold, row ``reenable_time``
+     - ``reenable`` bench at tt and ss_cold, row ``reenable_time``; met
    * - R2.1
      - A start-up run that never holds the desired mode scored its run length, so
        a bad enable run (120 ns) plus a good seeded run (20 ns) passed 150 ns.
@@ -139,11 +143,11 @@ in ``signoff/pending``.
      - Ring benches start with the tank held at its oscillating mean for the first
        10 ps, so every MIM-coupled node starts charged as when settled; settle_error
        is read against that state.
-     - ``startup``, ``system``, ``pnoise``; a 1.2 us enable run outside CI
+     - ``startup``, ``system``, ``pnoise``, ``tuning``, ``curves``; fixed
    * - R2.3
      - Phase noise was estimated only at Vtune points where the varactor slope is
        small, missing the slow lines' peak at the steepest slope.
      - binding figure optimistic
      - The estimate sweeps Vtune, finds the steepest slope and evaluates the slow
        part there as well as at both ends.
-     - ``pnoise`` bench prints each Vtune point
+     - ``pnoise`` bench prints each Vtune point; fixed

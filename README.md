@@ -29,7 +29,51 @@ wire loads. Nothing is drawn yet, and the tank is a lumped model that is never d
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one whole `signoff run signoff/belcross.toml` over the four
+locked corners (tt; ss at 1.71 V and -40 C and at 85 C; ff at 1.89 V and -40 C), with five
+fixed mismatch seeds at each corner for the start-up rows. All are schematic figures, with
+estimated wire loads; phase noise is an estimate from kicked impulse sensitivity and
+.noise densities, since ngspice has no periodic noise analysis. Worst is over the corners
+(and seeds) that the row covers.
+
+| Row | Limit | Worst | At | Basis |
+|---|---|---|---|---|
+| Desired mode established after en, parasitic seed | at most 150 ns | 75 ns | ss_cold | schematic |
+| The same, mismatch seeds | at most 150 ns | 78 ns | ss_cold, seed 5 | schematic |
+| Phase between neighbouring slab ends | 170 to 190 deg | 179.88 to 180.21 deg | ss_cold, seed 5 | schematic |
+| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.05 mV | tt, seed 4 | schematic |
+| Margin of the best band code over 2.45 to 2.55 GHz | at least 0 MHz | 33.5 MHz | ss_hot | schematic |
+| Differential swing, every code and Vtune end | at least 1.0 Vpp | 1.32 Vpp | ss_hot | schematic |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | PN_WORST | PN_WHERE | schematic, estimate |
+| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -116.6 dBc/Hz | tt | schematic, estimate |
+| Detector against its fitted line, 0.6 to 2.0 Vpp | within 10% | 1.25% | ss_hot | schematic |
+| Carrier at code 01, Vtune 0.9 V | 2450 to 2550 MHz | 2498.3 MHz | tt | schematic |
+| Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | schematic |
+| Prescaled clock high and low levels | above 90%, below 10% of vdd | 100%, 0% | every corner | schematic |
+| Count less the edges that ngspice records | 0 | 0 | every corner | schematic, counter in d_cosim |
+| Supply current, every block enabled | at most 18 mA | 12.86 mA | tt | schematic |
+| Model against transistors, frequency | within 1% | not built | | model |
+| Count on the model, production window | within 1 count | not built | | model |
+| Controller's bench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Icarus |
+| Flow slack and routing | no negative slack, no violation | not run | | flow |
+
+Rows of our own, from the plan review:
+
+| Row | Limit | Worst | At | Basis |
+|---|---|---|---|---|
+| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.13% | ff_cold | schematic |
+| Tuning of every band code over Vtune | at least 11% | 11.3% | ss_cold | schematic |
+| Parasitic-mode margin against the two-mode rule | at least 0 | 0.26 | tt | schematic |
+| Desired-mode small-signal gain, lowest | at least 2.5 | 2.59 | tt | schematic |
+| Tail Vds above Vds,sat | at least 50 mV | 175 mV | ss_hot | schematic |
+| Desired mode after en low for 20 and 100 ns | at most 150 ns | 66 ns | ss_cold | schematic |
+| Prescaler sweep 2.0 to 3.0 GHz at 0.3 Vpp loop EMF | 16, above 90%, below 10% | 16, 99.99%, 0% | every corner | schematic |
+| clk_p, clk_n swing into 50 fF | at least 0.4 Vpp | 0.68 Vpp | tt, 3.0 GHz | schematic |
+| Ring supply current at code 01 | at most 8.8 mA | 8.25 mA | tt | schematic, curves bench run alone |
+
+Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints. The plan
+review and what covers each of its faults is in `doc/design_review.rst`, the datasheet in
+`doc/datasheet.md`, and each design failure we met, with its cause and fix, in `doc/notes/`.
 
 ## Running it
 
@@ -52,7 +96,22 @@ packages and calls this):
 and runs `signoff run signoff/belcross.toml` over all four corners, about half an hour on
 eight cores.
 
-BENCH_TIMES
+## Bench run times
+
+Measured at tt in the same whole run, wall time of one run on one thread while the other
+seven cores ran other benches, against the plan's CPU budget:
+
+| Bench | Runs a CI pass | Measured at tt | Plan |
+|---|---|---|---|
+| startup | 4 + 20 mismatch | 5.7 min | 80 core-minutes in all |
+| tuning | 4 | 1.1 min | 9 |
+| pnoise | 4 | 5.7 min | 40 |
+| detector | 4 | 0.3 min | 12 |
+| system | 4 | 2.0 min | 52 |
+| prescaler, modes, headroom, reenable, curves | 4 each | under 3 min together | |
+| logic | 1 | under 10 s | 6 |
+
+The whole sign-off run took 23 minutes of wall time on eight cores.
 
 ## Files
 

@@ -28,10 +28,15 @@ kicked run step differently from the reference, and each difference in step left
 phase error.
 
 We now find the kick times in a first run, give the reference the same kick source with
-no charge so that both runs meet the same breakpoints, cap the step at 4 ps in those runs,
+no charge so that both runs meet the same breakpoints, cap the step in those runs,
 and kick with 50 fC. A symmetric ring's port sensitivity changes sign over half a period,
 so the part that does not (the drift of the slow nodes between kicks, which the slow terms
 already carry) is removed and printed. The bench fails if the double-charge check or that
 removed part exceeds 25% of the peak. On the ring as it stood at 06:55 (pnoise, tt,
 schematic, estimate) the check read 8.0%, the removed part 6.8%, the fast part -122.8 and
 the whole estimate -116.6 dBc/Hz.
+
+In the first whole run with these changes, ff_cold failed that check (double charge 28%,
+removed part 27% of the peak) with the step capped at 4 ps, so the phase-noise row went
+unmeasured there. With a 2 ps cap the same corner read 4.3% and 2.3%, and -112.9 dBc/Hz
+(pnoise, ff_cold, schematic, estimate, run alone). The kicked runs now use 2 ps.
