@@ -29,7 +29,8 @@ wire loads. Nothing is drawn yet, and the tank is a lumped model that is never d
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/belcross.toml` over the four
+Every figure below comes from one whole `signoff run signoff/belcross.toml` (the CI run of
+`bash .ci/run` on a clean clone of this commit's design) over the four
 locked corners (tt; ss at 1.71 V and -40 C and at 85 C; ff at 1.89 V and -40 C), with five
 fixed mismatch seeds at each corner for the start-up rows. All are schematic figures, with
 estimated wire loads; phase noise is an estimate from kicked impulse sensitivity and
@@ -44,8 +45,8 @@ estimated wire loads; phase noise is an estimate from kicked impulse sensitivity
 | Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.05 mV | tt, seed 4 | schematic |
 | Margin of the best band code over 2.45 to 2.55 GHz | at least 0 MHz | 33.5 MHz | ss_hot | schematic |
 | Differential swing, every code and Vtune end | at least 1.0 Vpp | 1.32 Vpp | ss_hot | schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | PN_WORST | PN_WHERE | schematic, estimate |
-| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -116.6 dBc/Hz | tt | schematic, estimate |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -112.9 dBc/Hz | ff_cold | schematic, estimate |
+| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -116.5 dBc/Hz | tt | schematic, estimate |
 | Detector against its fitted line, 0.6 to 2.0 Vpp | within 10% | 1.25% | ss_hot | schematic |
 | Carrier at code 01, Vtune 0.9 V | 2450 to 2550 MHz | 2498.3 MHz | tt | schematic |
 | Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | schematic |
@@ -69,7 +70,7 @@ Rows of our own, from the plan review:
 | Desired mode after en low for 20 and 100 ns | at most 150 ns | 66 ns | ss_cold | schematic |
 | Prescaler sweep 2.0 to 3.0 GHz at 0.3 Vpp loop EMF | 16, above 90%, below 10% | 16, 99.99%, 0% | every corner | schematic |
 | clk_p, clk_n swing into 50 fF | at least 0.4 Vpp | 0.68 Vpp | tt, 3.0 GHz | schematic |
-| Ring supply current at code 01 | at most 8.8 mA | 8.25 mA | tt | schematic, curves bench run alone |
+| Ring supply current at code 01 | at most 8.8 mA | 8.25 mA | tt | schematic |
 
 Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints. The plan
 review and what covers each of its faults is in `doc/design_review.rst`, the datasheet in
@@ -98,20 +99,21 @@ eight cores.
 
 ## Bench run times
 
-Measured at tt in the same whole run, wall time of one run on one thread while the other
-seven cores ran other benches, against the plan's CPU budget:
+Measured at tt in the CI run, wall time of one run on one thread while the other seven
+cores ran other benches, against the plan's CPU budget:
 
-| Bench | Runs a CI pass | Measured at tt | Plan |
+| Bench | Runs a CI pass | Measured at tt | Plan, core-minutes a CI pass |
 |---|---|---|---|
-| startup | 4 + 20 mismatch | 5.7 min | 80 core-minutes in all |
+| startup | 4 + 20 mismatch | 5.3 min | 80 |
 | tuning | 4 | 1.1 min | 9 |
-| pnoise | 4 | 5.7 min | 40 |
+| pnoise | 4 | 9.0 min | 40 |
 | detector | 4 | 0.3 min | 12 |
-| system | 4 | 2.0 min | 52 |
-| prescaler, modes, headroom, reenable, curves | 4 each | under 3 min together | |
+| system | 4 | 1.9 min | 52 |
+| curves | 1 (its row is at tt) | 3.1 min | |
+| prescaler, modes, headroom, reenable | 4 each | 1.3 min together | |
 | logic | 1 | under 10 s | 6 |
 
-The whole sign-off run took 23 minutes of wall time on eight cores.
+The whole of `.ci/run` took 26 minutes of wall time on eight cores, 184 core-minutes.
 
 ## Files
 

@@ -49,19 +49,19 @@ When en rises, ring_bias precharges its bias lines during a pulse and the ring s
 
 | Corner | Codes that span 2.45 to 2.55 GHz | Steepest tuning slope (MHz/V) | Ring supply current at code 01, vtune 0.9 V (mA) |
 |---|---|---|---|
-| tt | 00, 01 | 462 | 8.40 |
-| ss_cold | 00 | 433 | 8.27 |
-| ss_hot | 00 | 419 | 8.29 |
-| ff_cold | 00, 01, 10 | 507 | 8.54 |
+| tt | 00, 01 | 467 | 8.25 |
+| ss_cold | 00 | 437 | 8.14 |
+| ss_hot | 00 | 421 | 8.19 |
+| ff_cold | 00, 01, 10 | 514 | 8.29 |
 
 The tuning range of each code at tt is given below (curves bench, tt, schematic).
 
 | Band code | Carrier at vtune 0.2 V (MHz) | Carrier at vtune 1.6 V (MHz) |
 |---|---|---|
-| 00 | 2321 | 2697 |
-| 01 | 2240 | 2581 |
-| 10 | 2165 | 2477 |
-| 11 | 2099 | 2384 |
+| 00 | 2321 | 2698 |
+| 01 | 2239 | 2583 |
+| 10 | 2165 | 2478 |
+| 11 | 2098 | 2384 |
 
 The curves flatten above about 1.2 V, where the varactors leave inversion. At tt the slope is steepest between 0.4 and 0.6 V.
 
@@ -69,39 +69,39 @@ The curves flatten above about 1.2 V, where the varactors leave inversion. At tt
 
 ## Figures
 
-Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross (spec table).
+Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross made by CI (`bash .ci/run` on a clean clone), from its spec table. The curves at corners other than tt come from single runs of the curves bench on the same design, since its one row is at tt.
 
 | Figure | Limit | Result | Worst at | Run | Basis |
 |---|---|---|---|---|---|
-| Start-up after en, parasitic-mode seed | at most 150 ns | 80 ns | ss_cold | startup | schematic |
-| Start-up after en, mismatch seeds | at most 150 ns | 85 ns | ss_cold, seed 5 | startup | schematic |
-| Phase between neighbouring slab ends | 170 to 190 deg | 179.85 to 180.19 deg | ss_cold, seed 3 | startup | schematic |
-| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.09 mV | ff_cold, seed 4 | startup | schematic |
-| Margin by which the best code spans 2.45 to 2.55 GHz | at least 0 MHz | 33.1 MHz | ss_hot | tuning | schematic |
-| Differential swing at every code and vtune end | at least 1.0 Vpp | 1.33 Vpp | ss_hot | tuning | schematic |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -108.26 dBc/Hz | ff_cold | pnoise | schematic, estimate |
-| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -109.42 dBc/Hz, missed | tt | pnoise | schematic, estimate |
+| Start-up after en, parasitic-mode seed | at most 150 ns | 75 ns | ss_cold | startup | schematic |
+| Start-up after en, mismatch seeds | at most 150 ns | 78 ns | ss_cold, seed 5 | startup | schematic |
+| Phase between neighbouring slab ends | 170 to 190 deg | 179.88 to 180.21 deg | ss_cold, seed 5 | startup | schematic |
+| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.05 mV | tt, seed 4 | startup | schematic |
+| Margin by which the best code spans 2.45 to 2.55 GHz | at least 0 MHz | 33.5 MHz | ss_hot | tuning | schematic |
+| Differential swing at every code and vtune end | at least 1.0 Vpp | 1.32 Vpp | ss_hot | tuning | schematic |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -112.85 dBc/Hz | ff_cold | pnoise | schematic, estimate |
+| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -116.49 dBc/Hz | tt | pnoise | schematic, estimate |
 | Detector against its fitted line, 0.6 to 2.0 Vpp | at most 10% | 1.25% | ss_hot | detector | schematic |
-| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2497.9 MHz | tt | system | schematic |
+| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2498.3 MHz | tt | system | schematic |
 | Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | system | schematic |
 | div_clk high and low levels, share of vdd | at least 90%, at most 10% | 100%, 0% | every corner | system | schematic |
 | Count less the prescaled edges in the window | 0 counts | 0 | every corner | system | schematic |
-| Supply current, every block enabled | at most 18 mA at tt | 13.0 mA | tt | system | schematic |
-| Figure of merit at 1 MHz | none | 164.9 dB | tt | pnoise and curves | schematic, estimate |
-| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.70%, missed | ss_cold | startup | schematic |
-| Tuning of every code over vtune (project) | at least 11% | 11.28% | ss_cold | tuning | schematic |
-| Desired mode after a re-enable (project) | at most 150 ns | 91 ns | ss_cold | reenable | schematic |
+| Supply current, every block enabled | at most 18 mA at tt | 12.9 mA | tt | system | schematic |
+| Figure of merit at 1 MHz | none | 173.0 dB | tt | pnoise and curves | schematic, estimate |
+| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.13% | ff_cold | startup | schematic |
+| Tuning of every code over vtune (project) | at least 11% | 11.30% | ss_cold | tuning | schematic |
+| Desired mode after a re-enable (project) | at most 150 ns | 66 ns | ss_cold | reenable | schematic |
 | Tail Vds above Vds,sat (project) | at least 50 mV | 175 mV | ss_hot | headroom | schematic |
 | Prescaler ratio, 2.0 to 3.0 GHz at 0.3 Vpp loop EMF (project) | exactly 16 | 16 | every corner | prescaler | schematic |
 | clk_p, clk_n swing into 50 fF, 2.0 to 3.0 GHz (project) | at least 0.4 Vpp | 0.677 Vpp | tt | prescaler | schematic |
-| Parasitic-mode margin against the two-mode rule (project) | at least 0 | 0.088 | tt only | modes | schematic |
+| Parasitic-mode margin against the two-mode rule (project) | at least 0 | 0.26 | tt only | modes | schematic |
 | Lowest loop gain of the desired mode (project) | at least 2.5 | 2.59 | tt only | modes | schematic |
 
-The ring rows are met on the schematic. The specification judges them on the extracted ring, which does not exist yet. The phase-noise row holds by 0.26 dB at ff_cold. Most of the estimate comes from the varactor channel bias line and the nfet in each core (below), and the slow terms are largest where the tuning is steepest.
+The ring rows are met on the schematic. The specification judges them on the extracted ring, which does not exist yet. The phase-noise row holds by 4.9 dB at ff_cold. At tt the worst points are vtune 1.6 V and 0.4 V, both at -116.5 dBc/Hz. At 1.6 V the four tail devices' own flicker noise (-119.1) and the core nfets' flicker in the fast part (-122.3 in all) set it; at 0.4 V, where the tuning is steepest, the varactor channel line (-122.7) and the sixteen coupled-node resistors (-121.6) take the tail devices' place.
 
 ## Phase noise and figure of merit
 
-The estimate prints the phase noise at vtune 0.2 and 1.6 V and at the steepest point of the code 01 curve (0.4 V at tt), with the fast part taken at 0.9 V, and reports the worst. The breakdown at tt (pnoise bench, tt, schematic, estimate) is shown below.
+The estimate prints the phase noise at vtune 0.2 and 1.6 V and at the steepest point of the code 01 curve (0.4 V at tt), with the fast part taken at 0.9 V, and reports the worst. The breakdown at tt, at 1.6 V (pnoise bench in the CI run, tt, schematic, estimate), is shown below.
 
 ![Phase noise at 1 MHz by source at tt](img/pnoise.png)
 
@@ -113,11 +113,11 @@ with df = 1 MHz and P the ring's dc power. We take L and f0 at the vtune point t
 
 | Quantity | Value | Run |
 |---|---|---|
-| L(1 MHz) | -109.42 dBc/Hz at vtune 0.4 V | pnoise, tt, schematic, estimate |
-| f0 | 2311.6 MHz at code 01, vtune 0.4 V | pnoise, tt, schematic |
-| Ring supply current | 8.40 mA | curves, tt, schematic |
-| P | 15.11 mW at 1.80 V | curves, tt, schematic |
-| FoM | 164.9 dB | estimate |
+| L(1 MHz) | -116.49 dBc/Hz at vtune 1.6 V | pnoise, tt, schematic, estimate |
+| f0 | 2577.7 MHz at code 01, vtune 1.6 V | pnoise, tt, schematic |
+| Ring supply current | 8.25 mA | curves, tt, schematic |
+| P | 14.84 mW at 1.80 V | curves, tt, schematic |
+| FoM | 173.0 dB | estimate |
 
 ## Test mode
 
@@ -160,5 +160,4 @@ done therefore rises at most window + 8 ref_clk cycles after start, whether or n
 - Nothing is drawn. The core_pair, varactor_pair, band_bank and ring_bias layouts, their DRC and LVS, and the extracted ring on which the specification judges the ring rows are still to come.
 - The SystemVerilog real-number model is not built, so its agreement with the transistors and the production-window count on it are not measured.
 - The counter has not been through the OpenROAD flow, so setup and hold slack and routing are not measured.
-- The carrier 150 ns after en misses the project's 0.5% at ss_cold, and the phase noise at tt misses the -116 dBc/Hz stretch.
 - The mode table runs at tt only. The range crossings and the planted faults are not run yet.
