@@ -81,10 +81,12 @@ b1 t 0 i = -2m * tanh(v(t) / 0.05)
 .control
 set num_threads=1
 tran 0.5p {stop} 0 0.5p uic
-linearize
+"""
+
+WRITE = """linearize
 set wr_singlescale
 set wr_vecnames
-wrdata {name}.dat v(t)
+wrdata {name}.dat {vector}
 .endc
 .end
 """
@@ -97,14 +99,14 @@ def test_rlc_oscillator_matches_resistor_noise(tmp_path):
     spacing = 8e-9
     settle = 20e-9
     stop = settle + (phases + 1) * spacing
-    phasenoise.run_ngspice(RLC.format(kick="", stop=stop, name="reference"), folder, "reference")
+    phasenoise.run_ngspice(RLC.format(kick="", stop=stop) + WRITE.format(name="reference", vector="v(t)"), folder, "reference")
     data = phasenoise.load_table(os.path.join(folder, "reference.dat"))
     time, wave = data[:, 0], data[:, 1]
     amplitude = (wave[time > settle].max() - wave[time > settle].min()) / 2
     kicks = phasenoise.kick_times(time, wave, settle, spacing, phases)
     charge = 5e-15
     pulses = " ".join(f"{t - 1e-12:.6e} 0 {t:.6e} {charge / 1e-12:.6e} {t + 1e-12:.6e} 0" for t in kicks)
-    phasenoise.run_ngspice(RLC.format(kick=f"ik 0 t pwl(0 0 {pulses})", stop=stop, name="kicked"), folder, "kicked")
+    phasenoise.run_ngspice(RLC.format(kick=f"ik 0 t pwl(0 0 {pulses})", stop=stop) + WRITE.format(name="kicked", vector="v(t)"), folder, "kicked")
     kicked = phasenoise.load_table(os.path.join(folder, "kicked.dat"))
     steps = phasenoise.phase_steps((time, kicked[:, 0]), wave, kicked[:, 1], kicks, spacing)
     sensitivity = steps / charge
@@ -132,12 +134,6 @@ r1 out 0 1k
 .control
 set num_threads=1
 tran 2p 12n 0 2p
-linearize
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat v(out)
-.endc
-.end
 """
 
 
@@ -146,7 +142,7 @@ def test_known_fm_source_through_pushing_and_noise(tmp_path):
     folder = str(tmp_path)
     frequencies = []
     for control, name in ((0.55, "low"), (0.65, "high")):
-        phasenoise.run_ngspice(VCO.format(control=control, name=name), folder, name)
+        phasenoise.run_ngspice(VCO.format(control=control) + WRITE.format(name=name, vector="v(out)"), folder, name)
         data = phasenoise.load_table(os.path.join(folder, name + ".dat"))
         frequencies.append(1 / phasenoise.period_near(data[:, 0], data[:, 1], 2e-9, 12e-9))
     pushing = (frequencies[1] - frequencies[0]) / 0.1
