@@ -2,16 +2,36 @@ ROOT := $(abspath .)
 BUILD := build
 IVERILOG ?= iverilog
 CONFIG := signoff/belcross.toml
+RING_CONFIG := signoff/ring.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := core_pair varactor_pair band_bank tail_mirror
 
-.PHONY: all cosim typical test unit logic signoff clean
+.PHONY: all cosim layout typical test unit logic signoff settle-check crossings clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(BUILD)/fcount_cosim.vvp
 
 $(BUILD)/fcount_cosim.vvp: rtl/fcount.sv rtl/fcount_cosim.sv
 	mkdir -p $(BUILD)
 	$(IVERILOG) -g2012 -o $@ $^
+
+# DRAWN LEAVES
+# Each script writes its GDS; the merged extraction is the netlist that the
+# benches simulate.
+layout: $(foreach leaf,$(LEAVES),$(BUILD)/layout/$(leaf).gds $(BUILD)/layout/$(leaf).spice)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(MAGIC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
+
+$(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds layout/extract.tcl layout/merge.py
+	rm -f $@ $(BUILD)/layout/$*.fingers.spice
+	$(MAGIC) layout/extract.tcl $* < /dev/null > $(BUILD)/layout/$*.extract.log 2>&1
+	@test -s $(BUILD)/layout/$*.fingers.spice || { tail -20 $(BUILD)/layout/$*.extract.log; echo "no netlist from $*.gds"; exit 1; }
+	python3 layout/merge.py $(BUILD)/layout/$*.fingers.spice $@
 
 # whole macro at typical, figures to the terminal
 typical: all
@@ -24,12 +44,30 @@ logic: all
 	sh scripts/logic.sh
 
 signoff: all
+	signoff run $(RING_CONFIG)
 	signoff run $(CONFIG)
 
 test: all unit
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+	signoff run $(RING_CONFIG)
 	signoff run $(CONFIG)
+
+# RUNS OUTSIDE CI
+# Their figures are recorded in doc/notes.
+LONG := benches/long.toml
+CROSSINGS := ss_cold ff_hot_lv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
+CROSSING_BENCHES := modes tuning headroom detector prescaler
+
+settle-check: all
+	signoff sim $(LONG) settle_check --corner ss_hot
+
+crossings: all
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(LONG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,14 +1,11 @@
 * belcross tuning curves at every band code, and the ring supply current
 
-.include "$ROOT/spice/ring.sp"
-
 .param band1_level=0 band0_level=0 vtune_level=0.2 tank_mean=1.1
 
 * SUPPLY AND PINS
-* The ring has a supply of its own, so ring_idd_ma excludes the buffer, the
-* detector inputs and the 200 uA reference, which are fed from vsup.
+* ring_idd_ma is read in the ring's own supply branch, so it excludes the
+* buffer, the detector inputs and the 200 uA reference.
 vsup vdd 0 {vdd}
-vring vdd_ring 0 {vdd}
 iiref vdd iref dc 200u
 riref vdd iref 1meg
 ven en_drive 0 {vdd}
@@ -19,21 +16,9 @@ vband1 band1_drive 0 {band1_level*vdd}
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 {band0_level*vdd}
 rband0 band0_drive band0 1k
+vtest test_en 0 0
 
-* RING
-xring vdd_ring 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
-
-* LOADS
-* Slab 0 carries the peak detector at the top level. Its input network is the
-* dummy's, so a dummy stands in for it here.
-xdet0 vdd 0 a0 b0 detector_dummy
-xdet1 vdd 0 a1 b1 detector_dummy
-xdet2 vdd 0 a2 b2 detector_dummy
-xdet3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cvbn vbn 0 2.5p ; mirror gates of the other blocks
+.include "$ROOT/benches/loaded_ring.inc"
 
 * START STATE
 * The tank is held at its oscillating mean in the operating point, so the
@@ -41,13 +26,13 @@ cvbn vbn 0 2.5p ; mirror gates of the other blocks
 * pattern is then started by a 0.2 ns kick from every B end into its A end.
 .ic v(a0)={tank_mean} v(b0)={tank_mean} v(a1)={tank_mean} v(b1)={tank_mean}
 .ic v(a2)={tank_mean} v(b2)={tank_mean} v(a3)={tank_mean} v(b3)={tank_mean}
-.ic v(xring.m0)={tank_mean} v(xring.m1)={tank_mean} v(xring.m2)={tank_mean} v(xring.m3)={tank_mean}
+.ic v(xring.xnetwork.m0)={tank_mean} v(xring.xnetwork.m1)={tank_mean} v(xring.xnetwork.m2)={tank_mean} v(xring.xnetwork.m3)={tank_mean}
 ikick0 b0 a0 pulse(0 4m 0.1n 50p 50p 0.2n 1)
 ikick1 b1 a1 pulse(0 4m 0.1n 50p 50p 0.2n 1)
 ikick2 b2 a2 pulse(0 4m 0.1n 50p 50p 0.2n 1)
 ikick3 b3 a3 pulse(0 4m 0.1n 50p 50p 0.2n 1)
 
-.save v(a0) v(b3) i(vring)
+.save v(a0) v(b3) i(vring_supply)
 
 .control
 set num_threads=1
@@ -135,8 +120,8 @@ if t_last <= t_first
   quit 1
 end
 let ring_current = 0
-meas tran ring_current avg vring#branch from=$&t_first to=$&t_last > /dev/null
-let ring_idd_ma = -1000 * ring_current
+meas tran ring_current avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
+let ring_idd_ma = 1000 * ring_current
 if ring_idd_ma <= 0
   echo "error: no ring supply current at code 01 vtune 0.9"
   quit 1

@@ -10,7 +10,7 @@ belcross peak detector transfer, 0.6 to 2.0 Vpp at 2.5 GHz
 Vdd vdd 0 {vdd}
 Iref 0 vbn 200u
 Rref vbn 0 1meg
-Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the mirror diode in tail_mirror
 
 * TEST ENABLE
 Vten ten_src 0 pulse(0 {vdd} 5n 100p 100p 1 2)

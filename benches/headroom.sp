@@ -16,8 +16,9 @@ vband0 band0_drive 0 {vdd}
 rband0 band0_drive band0 1k
 
 * BIAS
-xbias iref en vbn vtail vgn vch pulse_b vdd 0 ring_bias
-cvbn vbn 0 2.5p ; the other blocks' mirror gates
+xbias iref en vbn vtail vgn vch pulse_b en_b vdd 0 ring_bias
+xmirror iref vtail en_b 0 tail_mirror
+cvbn vbn 0 8p ; the other blocks' mirror gates
 
 * ONE CORNER OF THE RING
 xcore p n tail vtail vgn pulse_b vdd 0 core_pair
@@ -41,7 +42,14 @@ cend_n n 0 60f
 .ic v(p)={tank_mean} v(n)={tank_mean} v(mid)={tank_mean}
 ikick n p pulse(0 4m 0.1n 50p 50p 0.2n 1)
 
-.save v(p) v(n) v(tail) @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+* TAIL UNIT PROBE
+* A drawn core's devices are renumbered by extraction, so Vds,sat is read
+* from one tail unit beside the core, held at the tail's terminal voltages.
+egate_copy gate_copy 0 vtail 0 1
+edrain_copy drain_copy 0 tail 0 1
+xunit drain_copy gate_copy 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.save v(p) v(n) v(tail) @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
 
 .control
 set num_threads=1
@@ -66,7 +74,7 @@ if t_last <= t_first
   echo "error: fewer than ten cycles"
   quit 1
 end
-let margin = v(tail) - @m.xcore.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = v(tail) - @m.xunit.msky130_fd_pr__nfet_01v8[vdsat]
 let margin_min = 10
 meas tran margin_min min margin from=$&t_first to=$&t_last > /dev/null
 if margin_min >= 10

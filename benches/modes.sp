@@ -14,69 +14,29 @@ vband0 band0_drive 0 0
 rband0 band0_drive band0 1k
 
 * RING
-* The ring cell's netlist is repeated here with a zero-volt sense source in
-* each core port, so the current that the cores return in each pattern is read
-* apart from the passive network's. Keep the two netlists in step.
-xbias iref en vbn vtail vgn vch pulse_b vdd 0 ring_bias
+* The ring's blocks at the ring's level, with a zero-volt sense source in each
+* core port, so the current that the cores return in each pattern is read
+* apart from the rest of the ring's. The tank and everything else on the slab
+* ends is the ring's own ring_network.
+.include "$ROOT/spice/ring.sp"
+xbias iref en vbn vtail vgn vch pulse_b en_b vdd 0 ring_bias
+xmirror iref vtail en_b 0 tail_mirror
 vsense_a0 a0 core_a0 0
 vsense_b3 b3 core_b3 0
 xcore0 core_a0 core_b3 tail0 vtail vgn pulse_b vdd 0 core_pair
-xvar0 a0 b3 vtune vch pulse_b vdd 0 varactor_pair
-xbank0 a0 b3 band1 band0 vdd 0 band_bank
 vsense_a1 a1 core_a1 0
 vsense_b0 b0 core_b0 0
 xcore1 core_a1 core_b0 tail1 vtail vgn pulse_b vdd 0 core_pair
-xvar1 a1 b0 vtune vch pulse_b vdd 0 varactor_pair
-xbank1 a1 b0 band1 band0 vdd 0 band_bank
 vsense_a2 a2 core_a2 0
 vsense_b1 b1 core_b1 0
 xcore2 core_a2 core_b1 tail2 vtail vgn pulse_b vdd 0 core_pair
-xvar2 a2 b1 vtune vch pulse_b vdd 0 varactor_pair
-xbank2 a2 b1 band1 band0 vdd 0 band_bank
 vsense_a3 a3 core_a3 0
 vsense_b2 b2 core_b2 0
 xcore3 core_a3 core_b2 tail3 vtail vgn pulse_b vdd 0 core_pair
-xvar3 a3 b2 vtune vch pulse_b vdd 0 varactor_pair
-xbank3 a3 b2 band1 band0 vdd 0 band_bank
-xdamp0 m0 0 mode_damper
-xdamp1 m1 0 mode_damper
-xdamp2 m2 0 mode_damper
-xdamp3 m3 0 mode_damper
-xstar_a0 a0 sa0 0 corner_star
-xstar_a1 a1 sa1 0 corner_star
-xstar_a2 a2 sa2 0 corner_star
-xstar_a3 a3 sa3 0 corner_star
-xstar_b0 b0 sb0 0 corner_star
-xstar_b1 b1 sb1 0 corner_star
-xstar_b2 b2 sb2 0 corner_star
-xstar_b3 b3 sb3 0 corner_star
-xtank a0 b0 a1 b1 a2 b2 a3 b3 m0 m1 m2 m3 sa0 sb0 sa1 sb1 sa2 sb2 sa3 sb3 loop_p loop_n loop_ct 0 tank
-cw_vtail vtail 0 40f
-cw_vgn vgn 0 40f
-cw_vch vch 0 40f
-cw_pulse_b pulse_b 0 40f
-cw_m0 m0 0 5f
-cw_m1 m1 0 5f
-cw_m2 m2 0 5f
-cw_m3 m3 0 5f
-cw_sa0 sa0 0 5f
-cw_sa1 sa1 0 5f
-cw_sa2 sa2 0 5f
-cw_sa3 sa3 0 5f
-cw_sb0 sb0 0 5f
-cw_sb1 sb1 0 5f
-cw_sb2 sb2 0 5f
-cw_sb3 sb3 0 5f
+xnetwork vdd 0 vtune vch pulse_b band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct ring_network
 
-* LOADS
-xdet0 vdd 0 a0 b0 detector_dummy
-xdet1 vdd 0 a1 b1 detector_dummy
-xdet2 vdd 0 a2 b2 detector_dummy
-xdet3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cvbn vbn 0 2.5p
+vtest test_en 0 0
+.include "$ROOT/benches/ring_loads.inc"
 
 * PATTERN DRIVE
 * Unit currents into the eight slab ends. Their phases are set per pattern.

@@ -1,13 +1,19 @@
 * prescaler: loop EMF through cml_buffer, two cml_divider, cml_to_cmos and two tspc_divider to div_clk
 
 * SUPPLIES
+* Each block draws through its own meter.
 vsup vdd 0 {vdd}
 vaux vdda 0 {vdd}
+vbuffer vdd vdd_buffer 0
+vdiv1 vdd vdd_div1 0
+vdiv2 vdd vdd_div2 0
+vconvert vdd vdd_convert 0
+vtspc vdd vdd_tspc 0
 
 * BIAS LINE
 iref vdda vbn 200u
 rref vdda vbn 1meg
-xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=2.9 as=3.045 pd=25.8 ps=27.09
+xdiode vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=20 mult=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the mirror diode in tail_mirror
 
 * ENABLE
 ven en_drive 0 {vdd}
@@ -25,12 +31,19 @@ rloopn emfn loopn 0.525
 lloopn loopn inn 0.5n
 
 * CHAIN
-xbuffer vdd 0 vbn inp inn ct clk_p clk_n cml_buffer
-xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
-xdiv2 vdd 0 vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
-xconvert vdd 0 vbn en div2_p div2_n cmos4 cml_to_cmos
-xtspc1 vdd 0 cmos4 cmos8 tspc_divider
-xtspc2 vdd 0 cmos8 div_clk tspc_divider
+xbuffer vdd_buffer 0 vbn inp inn ct clk_p clk_n cml_buffer
+xdiv1 vdd_div1 0 vbn clk_p clk_n div1_p div1_n cml_divider
+xdiv2 vdd_div2 0 vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
+xconvert vdd_convert 0 vbn en div2_p div2_n cmos4 cml_to_cmos
+xtspc1 vdd_tspc 0 cmos4 cmos8 tspc_divider
+xtspc2 vdd_tspc 0 cmos8 div_clk tspc_divider
+
+* START KICK
+* Both dividers are symmetric, so nothing in the netlist moves them off their
+* balanced state. 20 fC into one master node of each at the start of every run
+* does, and the start no longer rests on numerical noise.
+ikick1 0 xdiv1.mp pwl(0 0 10p 0 20p 2m 30p 0)
+ikick2 0 xdiv2.mp pwl(0 0 10p 0 20p 2m 30p 0)
 
 * PIN LOADS
 cpin_p clk_p 0 50f
@@ -39,6 +52,7 @@ cpin_div div_clk 0 50f
 ccounter div_clk 0 10f
 
 .save v(clk_p) v(clk_n) v(div_clk) v(vdd) i(vsup)
+.save i(vbuffer) i(vdiv1) i(vdiv2) i(vconvert) i(vtspc)
 
 .control
 set num_threads=1
@@ -69,6 +83,17 @@ foreach mhz 2000 2250 2500 2750 3000
   else
     echo "supply current not measured at $mhz MHz"
     set failed
+  end
+  foreach block buffer div1 div2 convert tspc
+    let block_avg = -1
+    meas tran block_avg avg i(v$block)
+    if block_avg > 0
+      let block_ma = 1000 * block_avg
+      echo "{$block}_ma = $&block_ma"
+    else
+      echo "$block current not measured at $mhz MHz"
+      set failed
+    end
   end
 
   * DIVIDE RATIO

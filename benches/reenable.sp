@@ -1,5 +1,4 @@
 * reenable: en low for 20 ns and for 100 ns, then the desired mode again
-.include "$ROOT/spice/ring.sp"
 
 .param off_ns=20 seed_c=1p
 
@@ -18,20 +17,7 @@ vband1 band1 0 {vdd}
 vband0 band0 0 {vdd}
 vtest test_en 0 0
 
-* RING AND ITS LOADS
-xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
-xdet vdd 0 vbn test_en a0 b0 det_out peak_detector
-cpin_det det_out 0 5p
-rpin_det det_out 0 1meg
-xdummy1 vdd 0 a1 b1 detector_dummy
-xdummy2 vdd 0 a2 b2 detector_dummy
-xdummy3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cpin_p clk_p 0 50f
-cpin_n clk_n 0 50f
-xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
-cdiv1_p div1_p 0 20f
-cdiv1_n div1_n 0 20f
+.include "$ROOT/benches/loaded_ring.inc"
 
 * START
 * Desired-pattern charge of 0.2 V a node, so the ring is running before en falls.
@@ -48,21 +34,21 @@ is_b3 0 b3 pwl(0 0 10p {-seed_c*0.2/10p} 20p 0)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 
 * The re-enabled ring must hold the desired mode 150 ns after en, so each run ends 160 ns after it.
 alterparam off_ns=20
 reset
 tran 5p 210n 0 20p
 linearize
-wrdata reenable_20.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata reenable_20.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 alterparam off_ns=100
 reset
 tran 5p 290n 0 20p
 linearize
-wrdata reenable_100.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata reenable_100.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 .endc

@@ -1,5 +1,4 @@
 * startup: enable step, seeded parasitic starts and the settled reference
-.include "$ROOT/spice/ring.sp"
 
 * KLU breaks .noise, so the kick sizing runs on the sparse solver.
 .options sparse
@@ -24,20 +23,7 @@ vtest test_en 0 0
 
 .include "$ROOT/benches/settled_start.inc"
 
-* RING AND ITS LOADS
-xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
-xdet vdd 0 vbn test_en a0 b0 det_out peak_detector
-cpin_det det_out 0 5p
-rpin_det det_out 0 1meg
-xdummy1 vdd 0 a1 b1 detector_dummy
-xdummy2 vdd 0 a2 b2 detector_dummy
-xdummy3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cpin_p clk_p 0 50f
-cpin_n clk_n 0 50f
-xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
-cdiv1_p div1_p 0 20f
-cdiv1_n div1_n 0 20f
+.include "$ROOT/benches/loaded_ring.inc"
 
 * NOISE KICK
 * Seeded gaussian current into every tank node, scaled from the quiet ring's .noise.
@@ -84,7 +70,7 @@ let sigma_ua = sigma * 1e6
 echo "kick_sigma_ua = $&sigma_ua"
 alterparam kick_sigma = $&sigma
 destroy all
-save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 
 * ENABLE RUN
 * Code 11 at its low end, the slowest start; en steps at 5 ns.
@@ -102,7 +88,7 @@ if tank_level < 0.2
 end
 alterparam tank_mean=$&tank_level
 linearize
-wrdata enable.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata enable.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 * SETTLED REFERENCE RUN
@@ -136,7 +122,7 @@ destroy all
 reset
 tran 5p 40n 0 20p
 linearize
-wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 * SEEDED RUNS
@@ -157,7 +143,7 @@ alterparam seed_b3=0
 reset
 tran 5p 120n 0 20p
 linearize
-wrdata quadrature_low.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata quadrature_low.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 alterparam code1=0
@@ -167,7 +153,7 @@ alterparam seed_c=31f
 reset
 tran 5p 120n 0 20p
 linearize
-wrdata quadrature_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata quadrature_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 alterparam seed_a0=1
@@ -181,7 +167,7 @@ alterparam seed_b3=-1
 reset
 tran 5p 120n 0 20p
 linearize
-wrdata alternate_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.m0) v(xring.m1) v(xring.m2) v(xring.m3)
+wrdata alternate_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
 .endc

@@ -83,11 +83,18 @@ is_b1 xtop.b1 0 pwl(0 0 20p 0 30p {seed_q/10p} 40p 0)
 is_b2 xtop.b2 0 pwl(0 0 20p 0 30p {seed_q/10p} 40p 0)
 is_b3 xtop.b3 0 pwl(0 0 20p 0 30p {seed_q/10p} 40p 0)
 
+* DIVIDER KICK
+* Both dividers are symmetric, so nothing in the netlist moves them off their
+* balanced state. 20 fC into one master node of each at the start of the run
+* does, and the start no longer rests on numerical noise.
+ikick1 0 xtop.xdiv1.mp pwl(0 0 10p 0 20p 2m 30p 0)
+ikick2 0 xtop.xdiv2.mp pwl(0 0 10p 0 20p 2m 30p 0)
+
 .save v(clk_p) v(clk_n) v(div_clk) i(vdd) v(done) v(pass) v(gate)
 .save v(count15) v(count14) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8)
 .save v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .save v(xtop.a0) v(xtop.xring.xcore0.gate_p) v(xtop.xring.vgn)
-.save v(xtop.xring.xvar0.chan_p) v(xtop.xring.vch)
+.save v(xtop.xring.xnetwork.xvar0.chan_p) v(xtop.xring.vch)
 
 .control
 set num_threads=1
@@ -244,7 +251,7 @@ let gate_offset_mv = 1000 * (gate_mean - line_mean)
 echo "gate_offset_mv = $&gate_offset_mv"
 let channel_mean = -1
 let channel_line_mean = -1
-meas tran channel_mean avg v(xtop.xring.xvar0.chan_p) from=$&period_start to=$&period_stop
+meas tran channel_mean avg v(xtop.xring.xnetwork.xvar0.chan_p) from=$&period_start to=$&period_stop
 meas tran channel_line_mean avg v(xtop.xring.vch) from=$&period_start to=$&period_stop
 if channel_mean lt 0
   echo "system: no channel mean"

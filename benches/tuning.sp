@@ -1,7 +1,5 @@
 * belcross ring tuning at each band code and both ends of vtune
 
-.include "$ROOT/spice/ring.sp"
-
 .param band1_level=0 band0_level=0 vtune_level=0.2 tank_mean=1.1
 
 * SUPPLY AND PINS
@@ -16,35 +14,21 @@ vband1 band1_drive 0 {band1_level*vdd}
 rband1 band1_drive band1 1k
 vband0 band0_drive 0 {band0_level*vdd}
 rband0 band0_drive band0 1k
+vtest test_en 0 0
 
-* RING
-xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
+.include "$ROOT/benches/loaded_ring.inc"
 
-* LOADS
-* Slab 0 carries the peak detector at the top level. Its input network is the
-* dummy's, so a dummy stands in for it here.
-xdet0 vdd 0 a0 b0 detector_dummy
-xdet1 vdd 0 a1 b1 detector_dummy
-xdet2 vdd 0 a2 b2 detector_dummy
-xdet3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cclk_p clk_p 0 50f
-cclk_n clk_n 0 50f
-cvbn vbn 0 2.5p ; the other blocks' mirror gates, within the 3 pF budget
+.include "$ROOT/benches/settled_start.inc"
 
-* START STATE
-* The tank is held at its oscillating mean in the initial operating point, so
-* the MIM-coupled gates and channels start at their settled charge. An offset
-* held across a slab there would leave amperes in its inductors, so the
-* desired pattern is started instead by a 0.2 ns kick of 4 mA from every B end
-* into its slab's A end, about 0.2 V on each end.
-.ic v(a0)={tank_mean} v(b0)={tank_mean} v(a1)={tank_mean} v(b1)={tank_mean}
-.ic v(a2)={tank_mean} v(b2)={tank_mean} v(a3)={tank_mean} v(b3)={tank_mean}
-.ic v(xring.m0)={tank_mean} v(xring.m1)={tank_mean} v(xring.m2)={tank_mean} v(xring.m3)={tank_mean}
-ikick0 b0 a0 pulse(0 4m 0.1n 50p 50p 0.2n 1)
-ikick1 b1 a1 pulse(0 4m 0.1n 50p 50p 0.2n 1)
-ikick2 b2 a2 pulse(0 4m 0.1n 50p 50p 0.2n 1)
-ikick3 b3 a3 pulse(0 4m 0.1n 50p 50p 0.2n 1)
+* START
+* The settled-start switches hold the tank at its oscillating mean for the
+* first 10 ps, so the MIM-coupled gates and channels start with their settled
+* charge. A 0.2 ns kick of 4 mA from every B end into its slab's A end then
+* starts the desired pattern at about 0.2 V an end.
+ikick0 b0 a0 pulse(0 4m 30p 50p 50p 0.2n 1)
+ikick1 b1 a1 pulse(0 4m 30p 50p 50p 0.2n 1)
+ikick2 b2 a2 pulse(0 4m 30p 50p 50p 0.2n 1)
+ikick3 b3 a3 pulse(0 4m 30p 50p 50p 0.2n 1)
 
 .save v(a0) v(b3)
 
@@ -52,11 +36,12 @@ ikick3 b3 a3 pulse(0 4m 0.1n 50p 50p 0.2n 1)
 set num_threads=1
 
 * TANK MEAN
-* The oscillating mean sits a fixed step above the enabled quiet level.
-* The step was read from settled enable runs at tt.
+* Each point first runs 30 ns from the enabled quiet level plus 0.2 V, and its
+* measured run starts from the mean that this short run settles at.
 op
-let mean_start = v(a0) + 0.20
-alterparam tank_mean = $&mean_start
+let quiet_level = v(a0)
+set quiet_text = "$&quiet_level"
+destroy all
 
 foreach band1_bit 0 1
   foreach band0_bit 0 1
@@ -64,6 +49,19 @@ foreach band1_bit 0 1
       alterparam band1_level = $band1_bit
       alterparam band0_level = $band0_bit
       alterparam vtune_level = $vtune_value
+      let mean_guess = $quiet_text + 0.20
+      alterparam settle_force = 1
+      alterparam tank_mean = $&mean_guess
+      reset
+      tran 5p 30n 0 5p
+      let tank_level = 0
+      meas tran tank_level avg v(a0) from=20n to=30n > /dev/null
+      if tank_level < 0.2
+        echo "error: no tank level at code $band1_bit$band0_bit vtune $vtune_value"
+        quit 1
+      end
+      alterparam tank_mean = $&tank_level
+      destroy all
       reset
       tran 5p 40n 0 5p
       let port = v(a0) - v(b3)

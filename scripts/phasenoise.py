@@ -105,7 +105,14 @@ def dbc(value):
 
 # NGSPICE
 
+SPICE_INIT = "set enable_noisy_r\n"
+
+
 def run_ngspice(deck_text, folder, name):
+    # The fixed-width poly models that extraction writes are silent unless
+    # enable_noisy_r is set before the deck is parsed, so it goes in .spiceinit.
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICE_INIT)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write(deck_text)

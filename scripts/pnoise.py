@@ -29,7 +29,7 @@ SLAB_HENRY = 1.92e-9        # differential inductance a core sees
 SLAB_SERIES_OHM = 2.1       # series loss of one slab at Q = 15
 BAND_UNIT_F = 0.4e-12       # band bank unit a side; code 01 switches one unit
 SIGNALS = ["a0", "b3", "xring.tail0", "xring.xcore0.gate_p", "xring.xcore0.gate_n", "xring.vtail",
-           "xring.xbank0.x0_p", "xring.xbank0.x0_n"]
+           "xring.xnetwork.xbank0.x0_p", "xring.xnetwork.xbank0.x0_n"]
 
 CIRCUIT = """
 .options sparse
@@ -44,19 +44,7 @@ rtune vtune_src vtune 1k
 vband1 band1 0 {{code1*vdd}}
 vband0 band0 0 {{code0*vdd}}
 vtest test_en 0 0
-xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
-xdet vdd 0 vbn test_en a0 b0 det_out peak_detector
-cpin_det det_out 0 5p
-rpin_det det_out 0 1meg
-xdummy1 vdd 0 a1 b1 detector_dummy
-xdummy2 vdd 0 a2 b2 detector_dummy
-xdummy3 vdd 0 a3 b3 detector_dummy
-xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-cpin_p clk_p 0 50f
-cpin_n clk_n 0 50f
-xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
-cdiv1_p div1_p 0 20f
-cdiv1_n div1_n 0 20f
+{loaded_ring}
 ipush_gn 0 xring.vgn dc {{push_gn}}
 ipush_ch 0 xring.vch dc {{push_ch}}
 ipush_tail 0 xring.vtail dc {{push_tail}}
@@ -73,6 +61,15 @@ is_b3 0 b3 pwl(0 0 30p 0 40p {{-seed_c*0.2/10p}} 50p 0)
 """
 
 
+def inline_includes(path):
+    """A bench include with its own $ROOT includes written out, for a deck of this script's."""
+    lines = []
+    for line in open(path).read().splitlines():
+        found = re.match(r'\s*\.include\s+"\$ROOT/(.+)"\s*$', line, re.I)
+        lines.append(inline_includes(found.group(1)) if found else line)
+    return "\n".join(lines)
+
+
 class Bench:
     def __init__(self):
         self.folder = os.environ.get("SIGNOFF_DIR")
@@ -82,7 +79,7 @@ class Bench:
             raise InputError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
         self.header = open(header).read()
         self.netlist = open(netlist).read()
-        self.ring = open(os.path.join("spice", "ring.sp")).read()
+        self.loaded_ring = inline_includes(os.path.join("benches", "loaded_ring.inc"))
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
         self.temp = float(os.environ.get("SIGNOFF_TEMP", "nan"))
         if not np.isfinite(self.vdd) or not np.isfinite(self.temp):
@@ -95,8 +92,8 @@ class Bench:
         start = ""
         if self.tank_mean is not None:
             start = f"alterparam settle_force=1\nalterparam tank_mean={self.tank_mean:.5f}\n"
-        return "\n".join([f"* {title}", self.header, self.netlist, self.ring, self.settle,
-                          CIRCUIT.format(extra=extra), ".control", "set num_threads=1",
+        return "\n".join([f"* {title}", self.header, self.netlist, self.settle,
+                          CIRCUIT.format(extra=extra, loaded_ring=self.loaded_ring), ".control", "set num_threads=1",
                           start + control, ".endc", ".end", ""])
 
     def settle_tank(self, code, vtune):
@@ -116,9 +113,13 @@ class Bench:
         return phasenoise.load_table(os.path.join(self.folder, name))
 
     def device_line(self, subckt, instance):
-        body = re.search(rf"^\.subckt {subckt}\b.*?^\.ends", self.netlist, re.M | re.S | re.I)
+        """A device's line as the schematic file gives it, since extraction renumbers devices."""
+        path = os.path.join("spice", subckt + ".sp")
+        if not os.path.exists(path):
+            raise InputError(f"no schematic file {path}")
+        body = re.search(rf"^\.subckt {subckt}\b.*?^\.ends", open(path).read(), re.M | re.S | re.I)
         if not body:
-            raise InputError(f"no subcircuit {subckt} in the netlist")
+            raise InputError(f"no subcircuit {subckt} in {path}")
         for line in body.group(0).splitlines():
             words = line.split()
             if words and words[0].lower() == instance:
@@ -201,8 +202,8 @@ def fast_sources(bench, port, state, frequency):
 
     # the band switch is in series with its capacitors across the port, so its noise
     # reaches the port through them: S_port = S_switch (R_on omega C)^2
-    switch = device_density(bench, "band_bank", "xsw0", {"d": state["xring.xbank0.x0_p"], "g": vdd,
-                                                         "s": state["xring.xbank0.x0_n"], "b": 0.0}, frequency)
+    switch = device_density(bench, "band_bank", "xsw0", {"d": state["xring.xnetwork.xbank0.x0_p"], "g": vdd,
+                                                         "s": state["xring.xnetwork.xbank0.x0_n"], "b": 0.0}, frequency)
     temperature = bench.temp + 273.15
     on_resistance = 4 * BOLTZMANN * temperature / np.mean(switch[:, 0])
     omega_c = 2 * np.pi * frequency * BAND_UNIT_F / 2
@@ -247,7 +248,7 @@ def frequency_run(bench, name, code, vtune, pushes):
 
 def line_noise(bench, name, code, vtune):
     outputs = {"vgn": "xring.vgn", "vch": "xring.vch", "vtail": "xring.vtail",
-               "gate": "xring.xcore0.gate_p", "channel": "xring.xvar0.chan_p"}
+               "gate": "xring.xcore0.gate_p", "channel": "xring.xnetwork.xvar0.chan_p"}
     control = [f"alterparam code1={code[0]}", f"alterparam code0={code[1]}", f"alterparam vtune_v={vtune}",
                "alterparam seed_c=0", "alterparam settle_force=0", "reset", "set sqrnoise"]
     for key, node in outputs.items():

@@ -1,14 +1,14 @@
 .subckt band_bank p n band1 band0 vdd vss
 
 * BASE CAPACITANCE
-xcbase p n sky130_fd_pr__cap_mim_m3_1 w=23 l=23 ; 1.07 pF across the port, 2.1 pF a node in the desired mode
+xcbase p n sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5 ; 0.70 pF across the port, sized with the drawn leaves' extracted capacitance
 
 * BIT 0
 xc0_p p x0_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.40 pF unit
 xc0_n n x0_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xsw0 x0_p band0 x0_n vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.6 ps=95.2 ; about 5 ohm on, Q near 100 with the unit
-xrb0_p x0_p bit0_b vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 20 kohm
-xrb0_n x0_n bit0_b vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsw0 x0_p band0 x0_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=16 mult=16 ad=0.87 as=0.87 pd=5.66 ps=5.66 ; 80 um, about 5 ohm on, Q near 100 with the unit
+xrb0_p x0_p bit0_b vss sky130_fd_pr__res_high_po_0p35 l=20 ; about 20 kohm
+xrb0_n x0_n bit0_b vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * BIT 1
 * Two units a side for a binary step.
@@ -16,9 +16,9 @@ xc1a_p p x1_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1b_p p x1_p sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1a_n n x1_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc1b_n n x1_n sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xsw1 x1_p band1 x1_n vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-xrb1_p x1_p bit1_b vss sky130_fd_pr__res_high_po w=0.35 l=20
-xrb1_n x1_n bit1_b vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsw1 x1_p band1 x1_n vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 m=32 mult=32 ad=0.85 as=0.85 pd=5.5 ps=5.5
+xrb1_p x1_p bit1_b vss sky130_fd_pr__res_high_po_0p35 l=20
+xrb1_n x1_n bit1_b vss sky130_fd_pr__res_high_po_0p35 l=20
 
 * SWITCH BIAS
 * A clear bit lifts both switch plates to vdd through the resistors, which
@@ -27,13 +27,5 @@ xinv0_n bit0_b band0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=
 xinv0_p bit0_b band0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv1_n bit1_b band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv1_p bit1_b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE LOADS
-cw_x0_p x0_p vss 10f
-cw_x0_n x0_n vss 10f
-cw_x1_p x1_p vss 15f
-cw_x1_n x1_n vss 15f
-cw_bit0_b bit0_b vss 3f
-cw_bit1_b bit1_b vss 3f
 
 .ends band_bank

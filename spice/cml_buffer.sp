@@ -9,7 +9,7 @@ xr1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.9 ; 500 ohm, for clock edg
 xr2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.9
 
 * TAIL
-xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=140 ad=20.3 as=20.59 pd=180.6 ps=183.18 ; 1 um fingers like the bias diode, 140 x 10 uA
+xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=140 mult=140 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the mirror diode's unit, 140 x 10 uA
 xc2 tail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; without it the loop inductance, the pair and the tail node form a common-mode Colpitts near 6 GHz
 
 * CENTRE TAP BIAS

@@ -1,7 +1,7 @@
 .subckt cml_divider vdd vss vbn clkp clkn outp outn fingers=75 length=2.25
-* fingers sets each latch tail in 10 uA steps and length sets the load
-* resistors for 0.6 V of swing (75 and 2.25 for 0.75 mA and 800 ohm,
-* 50 and 4.0 for 0.5 mA and 1.2 kohm).
+* fingers is the number of mirror diode units (w=2 l=1, 10 uA each) in each
+* latch tail, and length sets the load resistors for 0.6 V of swing (75 and
+* 2.25 for 0.75 mA and 800 ohm, 50 and 4.0 for 0.5 mA and 1.2 kohm).
 
 * MASTER LATCH
 xm1 mtrack clkp mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -10,9 +10,9 @@ xm3 mn outn mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xm4 mp outp mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm5 mn mp mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10 um, since narrower pairs left the loop at its balanced point
 xm6 mp mn mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.5 nf={fingers} ad={0.29*floor((fingers+1)/2)} as={0.29*floor((fingers+2)/2)} pd={2.58*floor((fingers+1)/2)} ps={2.58*floor((fingers+2)/2)}
+xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m={fingers} mult={fingers} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr1 vdd mp vss sky130_fd_pr__res_high_po w=1.41 l={length}
-xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l={length+0.1} ; 3% high on purpose so the loop cannot rest at its balanced point
+xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l={length}
 
 * SLAVE LATCH
 xm8 strack clkn stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -21,7 +21,7 @@ xm10 outn mp strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 xm11 outp mn strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm12 outn outp shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm13 outp outn shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w={fingers} l=0.5 nf={fingers} ad={0.29*floor((fingers+1)/2)} as={0.29*floor((fingers+2)/2)} pd={2.58*floor((fingers+1)/2)} ps={2.58*floor((fingers+2)/2)}
+xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m={fingers} mult={fingers} ad=0.58 as=0.58 pd=4.58 ps=4.58
 xr3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l={length}
 xr4 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l={length}
 

@@ -3,7 +3,7 @@
 * INPUT PAIR
 xm1 da inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xm2 db inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=30 l=0.5 nf=30 ad=4.35 as=4.64 pd=38.7 ps=41.28 ; 0.3 mA
+xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=30 mult=30 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.3 mA
 
 * MIRRORS
 xm4 da da vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; wide for a low Vsg, because the pair drains sit only 0.2 V above the tail at ss_cold

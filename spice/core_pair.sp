@@ -4,20 +4,34 @@
 * Both pairs are wide for gm at 1.05 mA a side, so the desired mode's gain
 * reaches 2.5 at code 11 and vtune 0.2 V. The pfets' low Vsg also keeps the
 * tank's mean high enough for the nfet pair and tail at ss_cold.
-xmp_p p n vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1 ; 5 um fingers, 3.3 uA/um
-xmp_n n p vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
+xmp_p p n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=64 mult=64 ad=0.825 as=0.825 pd=5.33 ps=5.33 ; 320 um in 5 um fingers, 3.3 uA/um
+xmp_n n p vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=64 mult=64 ad=0.825 as=0.825 pd=5.33 ps=5.33
 
 * NFET PAIR
-xmn_p p gate_p tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9 ; 4 um fingers, 8 uA/um
-xmn_n n gate_n tail vss sky130_fd_pr__nfet_01v8 w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+xmn_p p gate_p tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=32 mult=32 ad=0.66 as=0.66 pd=4.33 ps=4.33 ; 128 um in 4 um fingers, 8 uA/um
+xmn_n n gate_n tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=32 mult=32 ad=0.66 as=0.66 pd=4.33 ps=4.33
 
 * GATE COUPLING
 * The nfet gates take the opposite node through a MIM and sit at vgn, so the
 * tail keeps its Vds,sat whatever the pfets' Vsg does to the tank's mean.
 xcc_p n gate_p sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 ; 1.5 pF, about 0.9 of the swing reaches the gate
 xcc_n p gate_n sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xrg_p vgn gate_p vss sky130_fd_pr__res_high_po w=0.35 l=50 ; about 48 kohm, under 2% of the tank conductance
-xrg_n vgn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrg_p1 gate_p rg_p1 vss sky130_fd_pr__res_high_po_0p35 l=5.4 ; 8 series strips, 50.7 kohm with their contacts, under 2% of the tank conductance
+xrg_p2 rg_p1 rg_p2 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p3 rg_p2 rg_p3 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p4 rg_p3 rg_p4 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p5 rg_p4 rg_p5 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p6 rg_p5 rg_p6 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p7 rg_p6 rg_p7 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_p8 rg_p7 vgn vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n1 gate_n rg_n1 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n2 rg_n1 rg_n2 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n3 rg_n2 rg_n3 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n4 rg_n3 rg_n4 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n5 rg_n4 rg_n5 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n6 rg_n5 rg_n6 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n7 rg_n6 rg_n7 vss sky130_fd_pr__res_high_po_0p35 l=5.4
+xrg_n8 rg_n7 vgn vss sky130_fd_pr__res_high_po_0p35 l=5.4
 
 * BIAS RESISTOR BYPASS
 * Held on by pulse_b after enable so the gates follow the tank's common-mode
@@ -27,22 +41,14 @@ xrg_n vgn gate_n vss sky130_fd_pr__res_high_po w=0.35 l=50
 * at the same mean that the bias resistors hold once the switch opens. The
 * switches sit in their own n-well on vgn, because with the well on vdd the
 * body effect leaves a pfet at 1.1 V with no overdrive.
-xrs_p gate_p bypass_p vss sky130_fd_pr__res_high_po w=1 l=8 ; about 3 kohm
-xrs_n gate_n bypass_n vss sky130_fd_pr__res_high_po w=1 l=8
-xsg_p bypass_p pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xsg_n bypass_n pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrs_p gate_p bypass_p vss sky130_fd_pr__res_high_po_0p69 l=5.2 ; about 3 kohm
+xrs_n gate_n bypass_n vss sky130_fd_pr__res_high_po_0p69 l=5.2
+xsg_p bypass_p pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=1.0 as=1.0 pd=6.65 ps=6.65
+xsg_n bypass_n pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=1.0 as=1.0 pd=6.65 ps=6.65
 
 * TAIL
-* Unit fingers of the bias diode (w=1 l=0.5), 210 copies for 2.1 mA.
-xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=210 mult=210 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE LOADS
-cw_p p vss 20f
-cw_n n vss 20f
-cw_gate_p gate_p vss 5f
-cw_gate_n gate_n vss 5f
-cw_bypass_p bypass_p vss 3f
-cw_bypass_n bypass_n vss 3f
-cw_tail tail vss 15f
+* The mirror diode's w=2 l=1 unit, 210 copies for 2.1 mA. The unit's area
+* keeps the tails' flicker, which reaches the carrier through the swing, low.
+xmt tail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=210 mult=210 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends core_pair

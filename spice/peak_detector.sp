@@ -11,9 +11,9 @@ Ccw_test_en_b test_en_b vss 1f
 Ccw_vbn_local vbn_local vss 3f
 
 * PFET MIRROR
-* The sinks repeat the ring_bias unit (w=1 l=0.5) so they track its current.
-Xref_1 pgate vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xref_2 pgate vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sinks repeat the mirror diode's unit (w=2 l=1) so they track its current.
+Xref_1 pgate vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xref_2 pgate vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ wide for a low Vsg, keeps the source saturated at ss_cold
 Xpsource vb pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Ccw_pgate pgate vss 2f
@@ -23,8 +23,8 @@ Ccw_pgate pgate vss 2f
 * source sits at the followers' zero-signal level, so threshold and body
 * effect cancel and det_out moves with amplitude alone.
 Xreplica vb vb rs vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xrs rs vss vss sky130_fd_pr__res_high_po w=0.35 l=19  $ about 20 kohm, sets the zero-signal output near 0.3 V so the tail sinks stay saturated at ss_cold
-Xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5  $ 250 fF, small enough for the 15 uA source to charge in about 12 ns
+Xrs rs vss vss sky130_fd_pr__res_high_po w=0.35 l=19  $ about 20 kohm, sets the zero-signal output near 0.35 V so the tail sinks stay saturated at ss_cold
+Xcvb vb vss sky130_fd_pr__cap_mim_m3_1 w=10 l=12.5  $ 250 fF, small enough for the 20 uA source to charge in about 10 ns
 Ccw_vb vb vss 3f
 Ccw_rs rs vss 1f
 
@@ -39,12 +39,12 @@ Ccw_gate_p gate_p vss 1f
 Ccw_gate_n gate_n vss 1f
 
 * FOLLOWERS
-Xfollow_p vdd gate_p det_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short channel to follow 2.5 GHz, near weak inversion at 15 uA
+Xfollow_p vdd gate_p det_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ short channel to follow 2.5 GHz, near weak inversion at 20 uA
 Xfollow_n vdd gate_n det_out vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xtail_1 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail_2 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail_3 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtail_4 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail_1 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail_2 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail_3 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail_4 det_out vbn_local vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xhold det_out vss sky130_fd_pr__cap_mim_m3_1 w=20 l=25  $ 1 pF holds the peak when no tester is attached
 Ccw_det_out det_out vss 10f
 

@@ -1,4 +1,4 @@
-.subckt ring_bias iref en vbn vtail vgn vch pulse_b vdd vss
+.subckt ring_bias iref en vbn vtail vgn vch pulse_b en_b vdd vss
 
 * ENABLE
 xinv_en_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,11 +49,9 @@ xinv_rb_p pulse_rb pulse_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1
 xinv_pu_n pulse pulse_rb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinv_pu_p pulse pulse_rb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* MIRROR DIODE
-* Twenty copies of the w=1 l=0.5 unit at 10 uA each. m and mult together keep
-* the ratio exact and scale the mismatch draw to the whole area.
-xmdiode iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmoff iref en_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds iref near 40 mV while disabled
+* DIODE TAP
+* The mirror diode and its disable switch are drawn with the tails in
+* tail_mirror. vbn is the diode node behind a small resistor.
 xrvbn iref vbn vss sky130_fd_pr__res_high_po w=10 l=0.5 ; about 60 ohm, the two ports are one node
 
 * DIODE BOOST
@@ -66,14 +64,8 @@ xrbb boost boost_d vss sky130_fd_pr__res_high_po w=1 l=26 ; about 9 kohm, boost 
 xmbd boost_d boost_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmboost vdd boost iref vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; short, so its gate charge kicks the diode node little at the end of the pulse
 
-* TAIL LINE
-xrft iref vtail vss sky130_fd_pr__res_high_po w=0.35 l=540 ; about 500 kohm
-xcft0 vtail vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86 ; 15 pF each, 34 pF with the tail gates, so the resistor's noise at 1 MHz is 8 dB under a 10 pF line
-xcft1 vtail vss sky130_fd_pr__cap_mim_m3_1 w=86 l=86
-xmtoff vtail en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
 * STANDING PFET MIRROR
-xmref ref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 20 uA
+xmref ref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 uA
 xmpref ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpoff ref en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -114,7 +106,7 @@ xmcup vch en_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 
 * unit at its current density. Short pfets here left the gate line 110 mV
 * and the tail line 22 mV low at ss_cold, where their Vsd differs most from
 * the diode's. At 400 uA the node slews across its 5 pF of gates in about 10 ns.
-xmrefp pulse_src iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=40 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 400 uA
+xmrefp pulse_src iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=40 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 400 uA
 xmpsw pref pulse pulse_src vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmprefp pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmpoffp pref pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,7 +118,7 @@ xmpoffp pref pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 * diode node instead loaded iref with the 34 pF line, and at ss_cold the
 * gate line and the ring had not started by the end of the pulse.
 xmpt rt pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=100 mult=100 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 2 mA
-xmnt rt rt vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 m=200 mult=200 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnt rt rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=200 mult=200 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the tails' unit
 xmst rt pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * GATE LINE PRECHARGE

@@ -1,18 +1,18 @@
 # Prescaler
 
-The clock path reads the pick-up loop with a resistor-loaded CML buffer, which drives clk_p/clk_n and the first of two CML master-slave dividers. A symmetrical OTA-style amplifier takes the second divider's output to full CMOS levels, and two TSPC dividers finish the divide by 16. Every tail is a 1 um finger mirror of the vbn line at 10 uA a finger, so the currents follow the ring's bias reference and stop when en pulls vbn low.
+The clock path reads the pick-up loop with a resistor-loaded CML buffer, which drives clk_p/clk_n and the first of two CML master-slave dividers. A symmetrical OTA-style amplifier takes the second divider's output to full CMOS levels, and two TSPC dividers finish the divide by 16. Every tail repeats the mirror diode's unit (w=2 l=1, 10 uA at vbn) as copies of the kit device, so the currents follow the ring's bias reference and stop when en pulls vbn low.
 
 | Block | Instance in the chain | Tail | Load |
 |---|---|---|---|
-| cml_buffer | one | 140 fingers | 500 ohm |
-| cml_divider, first | `fingers=75 length=2.25` (defaults) | 75 fingers a latch | 800 ohm |
-| cml_divider, second | `fingers=50 length=4.0` | 50 fingers a latch | 1.2 kohm |
-| cml_to_cmos | one | 30 fingers | pfet mirrors |
+| cml_buffer | one | 140 units | 500 ohm |
+| cml_divider, first | `fingers=75 length=2.25` (defaults) | 75 units a latch | 800 ohm |
+| cml_divider, second | `fingers=50 length=4.0` | 50 units a latch | 1.2 kohm |
+| cml_to_cmos | one | 30 units | pfet mirrors |
 | tspc_divider | two | none | inverter pair at the output |
 
 The buffer's centre tap (ct) is held one replica Vgs above a resistor drop. The replica runs at the input pair's current density, and the ratio of the two poly resistors sets the tail voltage, so the tap follows the threshold over corners. A 1.8 pF MIM decouples the tap and a second one sits on the tail node.
 
-The cml_divider takes two parameters for its tail fingers and load length, because the two instances run at different currents with the same 0.6 V swing. Its port list is unchanged.
+The cml_divider takes two parameters, the number of tail units (fingers) and the load length, because the two instances run at different currents with the same 0.6 V swing. Its port list is unchanged.
 
 ## Chain
 
@@ -27,31 +27,36 @@ xtspc2 vdd vss cmos8 div_clk tspc_divider
 
 ## Start-up
 
-A CML master-slave pair has a balanced equilibrium, and a perfectly symmetric netlist stays there because the clock never breaks the symmetry between the two halves. One master load resistor is therefore 3% long, so the clock moves the equilibrium and the loop leaves it. The prescaler bench starts every run from the operating point with the loop EMF starting at zero, and the dividers count correctly from the first saved period.
+A CML master-slave pair has a balanced equilibrium, and a symmetric clock does not move it off that state. The divider's loads are matched, so the benches break the tie: the prescaler and system benches inject 20 fC (a 20 ps triangle of 2 mA peak, from 10 to 30 ps) into the master node mp of each divider at the start of every run. The prescaler bench starts every run from the operating point with the loop EMF starting at zero, and the dividers count correctly from the first saved period.
+
+Until this change one master load resistor (xr2) was 3% long to break the symmetry inside the netlist. A product netlist carries no deliberate imbalance, so the kick moved to the benches. In one check at tt with the kick removed, the matched netlist also divided by 16 at every frequency. The kick keeps the start from resting on numerical noise.
 
 ## Results
 
-All figures come from the schematic, in the prescaler bench with 0.3 Vpp differential EMF, at 2.0, 2.25, 2.5, 2.75 and 3.0 GHz.
+All figures come from the schematic, in the prescaler bench with 0.3 Vpp differential EMF, at 2.0, 2.25, 2.5, 2.75 and 3.0 GHz, with the w=2 l=1 tail units, matched loads and the start kick (`signoff sim signoff/belcross.toml prescaler --corner CORNER`).
 
-| Corner | Carrier cycles a div_clk period | clk_vpp, lowest | idd_ma |
-|---|---|---|---|
-| tt | 16 at every frequency | 0.677 (3.0 GHz) | 4.28 to 4.33 |
-| ss_cold | 16 at every frequency | 0.774 (3.0 GHz) | 4.14 to 4.17 |
-| ss_hot | 16 at every frequency | 0.681 (3.0 GHz) | 4.17 to 4.21 |
-| ff_cold | 16 at every frequency | 0.742 (3.0 GHz) | 4.39 to 4.43 |
+| Corner | divide_count | div_high_pct, lowest | div_low_pct, highest | clk_vpp, lowest | idd_ma |
+|---|---|---|---|---|---|
+| tt | 16 in every period | 100 | 0 | 0.686 | 4.34 to 4.39 |
+| ss_cold | 16 in every period | 99.99 | 0 | 0.786 | 4.21 to 4.25 |
+| ff_cold | 16 in every period | 100 | 0 | 0.752 (3.0 GHz) | 4.44 to 4.48 |
 
-The cycle counts are the bench's own div_cycles_min and div_cycles_max over four whole div_clk periods. We also read the written waveforms at 2.0 and 3.0 GHz at all four corners with a working script outside the project. They held 16 carrier cycles in each of four div_clk periods, and over the middle half of each phase div_clk stayed above 99.9% of vdd when high and below 0.1% when low.
+divide_count and the two levels come from scripts/edges.py on the written waveforms: carrier cycles in each whole div_clk period, and div_clk over the middle half of each phase as a percentage of vdd. The bench's own div_cycles_min and div_cycles_max gave 16 at every frequency and corner. ss_hot has not been run since the change. Before it, ss_hot gave 16 cycles at every frequency, clk_vpp 0.681 and 4.17 to 4.21 mA.
 
-Current per block at tt and 2.5 GHz was taken from a working copy of the bench with each block on its own supply (schematic). That copy is not part of the project.
+Each block draws through its own 0 V meter in the bench, which prints buffer_ma, div1_ma, div2_ma, convert_ma and tspc_ma at every frequency. At tt:
 
-| Block | mA | Budget |
-|---|---|---|
-| cml_buffer with tap bias | 1.34 | 1.5 |
-| first cml_divider | 1.45 | 1.5 |
-| second cml_divider | 0.98 | 1.0 |
-| cml_to_cmos | 0.48 | 0.8 |
-| both tspc_divider | 0.05 | 0.3 |
-| Total | 4.30 | 5.1 |
+| Block | Design | Before (mA) | After (mA) | Budget |
+|---|---|---|---|---|
+| cml_buffer with tap bias | 1.4 tail and about 0.03 tap | 1.345 | 1.371 | 1.5 |
+| first cml_divider | 1.5 | 1.446 to 1.447 | 1.465 to 1.466 | 1.5 |
+| second cml_divider | 1.0 | 0.978 to 0.980 | 0.989 to 0.990 | 1.0 |
+| cml_to_cmos | 0.3 tail plus its output mirrors | 0.471 to 0.494 | 0.476 to 0.499 | 0.8 |
+| both tspc_divider | none | 0.041 to 0.062 | 0.042 to 0.062 | 0.3 |
+| Total (idd_ma) | | 4.28 to 4.33 | 4.34 to 4.39 | 5.1 |
+
+Before is the w=N nf=N tails against the bench's old w=20 l=0.5 nf=20 diode, after is the repeated units against 20 copies of the w=2 l=1 unit, which is the diode drawn in tail_mirror. The old bench diode was a device of the same kind as the old tails, so the bench showed them near their design values although they did not share the ring's unit.
+
+A working deck outside the project read the sink currents alone at tt and 2.5 GHz (schematic): cml_buffer 1.344 mA (4.0% under 1.4), first divider 1.466 mA (2.3% under 1.5), second divider 0.989 mA (1.1% under 1.0), cml_to_cmos 0.294 mA (2.0% under 0.3). Each tail sits at a lower Vds than the diode, the likely cause of the shortfall. In the bench at ss_cold the four blocks drew 1.338, 1.428 to 1.430, 0.969 to 0.971 and 0.435 to 0.455 mA, and at ff_cold 1.393, 1.492, 1.004 and 0.508 to 0.530 mA.
 
 ## Design failures
 
@@ -64,4 +69,5 @@ Current per block at tt and 2.5 GHz was taken from a working copy of the bench w
 
 - With en low the TSPC nodes are dynamic and float. An operating point with en low showed 19 uA in the two TSPC cells and none elsewhere.
 - The hold and track sizes in cml_divider are shared by both instances, so the second divider carries more capacitance than it needs.
-- Only the listed corners and nominal devices were run. The divider's start relies on the deliberate offset, and no mismatch run was made.
+- Only the listed corners and nominal devices were run, and no mismatch run was made. ss_hot needs a rerun with the new tail units.
+- The buffer's enable switch (xm5) is still one w=10 l=0.5 device on vbn. It works in triode and sets no current, so it was left as it is.
