@@ -18,6 +18,9 @@ vband1 band1 0 0
 vband0 band0 0 {vdd}
 
 xring vdd 0 iref en vtune band1 band0 a0 b0 a1 b1 a2 b2 a3 b3 loop_p loop_n loop_ct vbn ring
+* The buffer biases the pick-up loop in the macro. Here a resistor gives it
+* its dc path, without which the operating point is singular.
+rloop loop_ct 0 100k
 
 .include "$ROOT/benches/settled_start.inc"
 ikick0 b0 a0 pulse(0 4m 30p 50p 50p 0.2n 1)

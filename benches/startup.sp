@@ -6,6 +6,10 @@
 .param seed_c=0 seed_a0=0 seed_b0=0 seed_a1=0 seed_b1=0 seed_a2=0 seed_b2=0 seed_a3=0 seed_b3=0
 .param kick_sigma=0
 
+* MC_MM_SWITCH is set by the run: 1 on a mismatch sample.
+vmismatch mismatch_flag 0 {MC_MM_SWITCH}
+rmismatch mismatch_flag 0 1meg
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 iiref vdd iref dc 200u
@@ -54,6 +58,14 @@ set wr_singlescale
 set wr_vecnames
 option noinit
 
+* MISMATCH SAMPLE
+* settle_error is judged on the nominal run only, so a mismatch sample skips
+* the settled reference runs.
+op
+let mismatch_run = v(mismatch_flag)
+set mismatch_text = "$&mismatch_run"
+destroy all
+
 * KICK SIZE
 * Equivalent current noise of the quiet ring at one slab end, near the carrier.
 alterparam en_level=0
@@ -91,39 +103,43 @@ linearize
 wrdata enable.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
 
-* SETTLED REFERENCE RUN
-* Code 11 at its low end as in the enable run, from the settled state, started in the desired pattern.
-alterparam code1=1
-alterparam code0=1
-alterparam vtune_v=0.2
-alterparam en_level=1
-alterparam seed_c=1p
-alterparam seed_a0=0.2
-alterparam seed_a1=0.2
-alterparam seed_a2=0.2
-alterparam seed_a3=0.2
-alterparam seed_b0=-0.2
-alterparam seed_b1=-0.2
-alterparam seed_b2=-0.2
-alterparam seed_b3=-0.2
-alterparam settle_force=1
-reset
-tran 5p 40n 0 20p
+if $mismatch_text > 0.5
+  echo "mismatch sample: settled reference not run"
+else
+  * SETTLED REFERENCE RUN
+  * Code 11 at its low end as in the enable run, from the settled state, started in the desired pattern.
+  alterparam code1=1
+  alterparam code0=1
+  alterparam vtune_v=0.2
+  alterparam en_level=1
+  alterparam seed_c=1p
+  alterparam seed_a0=0.2
+  alterparam seed_a1=0.2
+  alterparam seed_a2=0.2
+  alterparam seed_a3=0.2
+  alterparam seed_b0=-0.2
+  alterparam seed_b1=-0.2
+  alterparam seed_b2=-0.2
+  alterparam seed_b3=-0.2
+  alterparam settle_force=1
+  reset
+  tran 5p 40n 0 20p
 
-* The enable run's tank level carries its own slow bias error, so the settled run is
-* repeated once from its own level.
-meas tran settled_level avg v(a0) from=20n to=40n
-if settled_level < 0.2
-  echo "error: no tank level in the settled run"
-  quit 1
+  * The enable run's tank level carries its own slow bias error, so the settled run is
+  * repeated once from its own level.
+  meas tran settled_level avg v(a0) from=20n to=40n
+  if settled_level < 0.2
+    echo "error: no tank level in the settled run"
+    quit 1
+  end
+  alterparam tank_mean=$&settled_level
+  destroy all
+  reset
+  tran 5p 40n 0 20p
+  linearize
+  wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
+  destroy all
 end
-alterparam tank_mean=$&settled_level
-destroy all
-reset
-tran 5p 40n 0 20p
-linearize
-wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
-destroy all
 
 * SEEDED RUNS
 * The biased ring (en high in the operating point) from 10 mV in a parasitic pattern.

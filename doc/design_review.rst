@@ -2,7 +2,8 @@ Plan review
 ===========
 
 The plan was reviewed before design started, by reading and hand calculation, and a
-second review of the plan followed later. We keep each fault that held for the plan
+second review of the plan followed later. The first cut and the plan's drawn stage were
+reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). We keep each fault that held for the plan
 below, with the run or test that now covers it. Status is that of the runs named in
 ``README.md``; a covering run that has not been built yet is marked *open* and stands
 in ``signoff/pending``.
@@ -29,8 +30,8 @@ in ``signoff/pending``.
      - breaks start-up rows
      - Every parasitic mode has A_p below 1, or at most 1.6 A_d/(A_d + 1) and
        0.35 A_d, at every code and Vtune end.
-     - ``modes`` bench, row ``mode_rule``, met at tt; other corners and the
-       corner-star fault open
+     - ``modes`` bench, row ``mode_rule`` at every corner on the extracted ring;
+       met; the ``corner_star_left_out`` fault is caught by it
    * - DR3
      - Core-port phase and dc offset alone pass the alternate mode.
      - rows pass on the wrong mode
@@ -151,3 +152,81 @@ in ``signoff/pending``.
      - The estimate sweeps Vtune, finds the steepest slope and evaluates the slow
        part there as well as at both ends.
      - ``pnoise`` bench prints each Vtune point; fixed
+   * - R1
+     - cml_divider carried one master load resistor 3% long so that a symmetric netlist
+       left its balanced state, a deliberate imbalance in a product netlist.
+     - product netlist not clean
+     - The loads are matched again, and the prescaler and system benches put 20 fC
+       into one master node of each divider at the start of the run.
+     - ``prescaler`` and ``system`` benches, divide by 16 at every corner; fixed
+   * - R2
+     - The clock-path and detector mirrors used w=N nf=N devices against the bias
+       diode's repeated unit, and ran about 15% high.
+     - currents off budget
+     - Every sink on vbn is the diode's w=2 l=1 unit repeated; each block's current
+       is within 5% of its design value at tt.
+     - ``prescaler`` and ``detector`` benches print each block's current; fixed
+   * - R3
+     - The tuning bench started from the quiet level plus a fixed 0.20 V read at tt,
+       at every corner.
+     - figures read off their settled state
+     - Each tuning point starts from the tank mean of its own short run at that
+       corner and code; a 15 us enable run at ss_hot, code 00, vtune 1.6 V checks the
+       settled start once, outside CI.
+     - ``tuning`` bench; ``make settle-check`` (doc/notes/ring.md)
+   * - R4
+     - The loaded ring was typed out in six benches, the tuning bench used a dummy
+       where the others used the detector, and the mode table kept a hand copy of
+       the ring.
+     - benches drift apart
+     - One include (benches/loaded_ring.inc with benches/ring_loads.inc) for every
+       ring bench and the estimator; the ring is cores plus ring_network, which the
+       mode table instantiates with its sense sources between them.
+     - every ring bench; fixed
+   * - R5
+     - The desired-mode gain was 2.21 at ss_hot against our 2.5, and the mode table
+       ran at tt only.
+     - start-up margin unchecked
+     - The mode table and both rows run at every corner. The shortfall came from the
+       varactor written as one w=680 nf=136 device, whose simulated Q was ten times
+       below the drawn fingers'.
+     - ``modes`` bench, rows ``mode_rule`` and ``desired_gain``, every corner,
+       extracted ring; met
+   * - R6
+     - The phase-noise stretch held by 0.5 dB on the schematic, with four terms within
+       3 dB of each other and extraction still to come.
+     - stretch at risk
+     - Tail and mirror unit from w=1 l=0.5 to w=2 l=1, and the varactor channel
+       resistors from 100 to 246 kohm; three attempts in doc/notes/ring.md.
+     - ``pnoise`` bench on the extracted ring, -118.47 dBc/Hz at tt; met with 2.5 dB
+   * - DR19
+     - Drawn MIMs and wiring add capacitance on every tank node that the band plan's
+       margin at the slow corners does not hold.
+     - breaks band coverage and the carrier
+     - Each leaf's added capacitance was read from its extraction (251, 426 and about
+       120 fF a node), and the base MIM went from 1.07 to 0.70 pF.
+     - ``tuning`` and ``system`` benches on the extracted ring, every corner; met
+   * - DR20
+     - The fixed-width poly models were said to be silent in ngspice unless
+       ``set enable_noisy_r`` is read before parsing.
+     - wrong binding figure
+     - The setting is in both configurations' spice init and in the estimator's own
+       .spiceinit. Under the kit's combined models that both read, the fixed-width
+       models are the generic model at a set width and make noise either way, which
+       the poly-noise tests show for every width.
+     - ``tests/test_poly_noise.py``; done
+   * - DR21
+     - The estimator and the headroom bench found devices by schematic names, which
+       extraction renumbers.
+     - benches void on the extracted ring
+     - The estimator reads device sizes from the schematic files and voltages from
+       named nets; the headroom bench reads Vds,sat from one tail unit beside the
+       core, held at the tail's voltages.
+     - ``pnoise`` and ``headroom`` benches on the extracted ring; fixed
+   * - DR22
+     - Magic writes one device a finger, about 3,300 for the ring.
+     - breaks CI
+     - Each leaf's simulation netlist is Magic's extraction with parallel fingers
+       merged by layout/merge.py, which keeps every net's junction area; 341 devices
+       for the ring.
+     - ``tests/test_merge.py``; device counts and bench times in the README; fixed

@@ -1,13 +1,15 @@
 """Start-up figures from the enable run, the seeded runs and the settled reference."""
 import argparse
+import os
 import sys
 
 import numpy as np
 
 import recognise
-from runlog import InputError, fail
+from runlog import InputError, fail, run_folder
 
 SEEDED = ["quadrature_low.dat", "quadrature_high.dat", "alternate_high.dat"]
+SAMPLE_MARK = "mismatch sample: settled reference not run"
 
 
 def frequency_between(ring, start, stop):
@@ -40,6 +42,8 @@ def startup_figures(enable, seeded, settled, enable_at, settle_after=150e-9, spa
         ring_phases, ring_offsets = recognise.settled_figures(ring)
         phases += ring_phases
         offsets += ring_offsets
+    if settled is None:
+        return total, times, phases, offsets, None, None, None
     when = enable_at + settle_after
     if enable.time[-1] < when + span / 2:
         raise InputError("the enable run ends before the settling check")
@@ -49,6 +53,18 @@ def startup_figures(enable, seeded, settled, enable_at, settle_after=150e-9, spa
     return total, times, phases, offsets, error, early, final
 
 
+def load_settled(folder=None):
+    """The settled reference, or None on a mismatch sample whose deck says it skipped it."""
+    folder = folder or run_folder()
+    path = os.path.join(folder, "settled.dat")
+    if os.path.exists(path):
+        return recognise.load(path)
+    log = os.path.join(folder, "run.log")
+    if os.path.exists(log) and any(line.strip() == SAMPLE_MARK for line in open(log)):
+        return None
+    raise InputError("no settled.dat, and the deck did not mark the run as a mismatch sample")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--enable-ns", type=float, default=5.05)
@@ -56,7 +72,7 @@ def main():
     try:
         enable = recognise.load("enable.dat")
         seeded = [recognise.load(name) for name in SEEDED]
-        settled = recognise.load("settled.dat")
+        settled = load_settled()
         total, times, phases, offsets, error, early, final = startup_figures(
             enable, seeded, settled, args.enable_ns * 1e-9)
     except InputError as error:
@@ -67,6 +83,9 @@ def main():
         print(f"neighbour_phase_deg = {phase:.2f}")
     for offset in offsets:
         print(f"dc_offset_v = {offset:.5f}")
+    if error is None:
+        print("settle_error_pct not read: a mismatch sample, and its row is judged on the nominal run")
+        return 0
     print(f"carrier_150ns_mhz = {early / 1e6:.2f}")
     print(f"carrier_settled_mhz = {final / 1e6:.2f}")
     print(f"settle_error_pct = {error:.3f}")

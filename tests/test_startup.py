@@ -64,3 +64,21 @@ def test_short_enable_run_is_refused():
     enable, seeded, settled = rings((10e-9, 10e-9, 10e-9))
     with pytest.raises(InputError):
         startup.startup_figures(enable, seeded, settled, 25e-9)
+
+
+def test_settled_reference_is_skipped_only_on_a_marked_sample(tmp_path):
+    with pytest.raises(InputError):
+        startup.load_settled(str(tmp_path))
+    (tmp_path / "run.log").write_text("startup_ns = 60\n")
+    with pytest.raises(InputError):
+        startup.load_settled(str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: a line\n" + startup.SAMPLE_MARK + "\n")
+    assert startup.load_settled(str(tmp_path)) is None
+
+
+def test_a_sample_without_reference_still_gives_its_start_up_figures():
+    enable, seeded, _ = rings((10e-9, 40e-9, 20e-9))
+    total, times, phases, offsets, error, early, final = startup.startup_figures(enable, seeded, None, 0.0)
+    assert error is None and early is None and final is None
+    assert total == pytest.approx(times[0] + 40, abs=2)
+    assert phases and offsets

@@ -1,6 +1,6 @@
 # band_bank layout
 
-band_bank holds the base MIM across the tank, the two switched bits with their plate bias resistors, and the two inverters that drive the bias. It is drawn by layout/band_bank.tcl, which places the kit's generators and wires them in Magic. The cell is 50.0 x 102.9 um (5,145 um2). The bit MIMs, bias resistors and their wiring on the p side are the mirror image of the n side about x = 0, and the switches sit on the axis.
+band_bank holds the base MIM across the tank, the two switched bits with their plate bias resistors, and the two inverters that drive the bias. It is drawn by layout/band_bank.tcl, which places the kit's generators and wires them in Magic. The cell is 50.0 x 98.4 um (4,920 um2) with the base MIM at 18.5 um. The bit MIMs, bias resistors and their wiring on the p side are the mirror image of the n side about x = 0, and the switches sit on the axis.
 
 | Port | Order | Layer | Description |
 |---|---|---|---|
@@ -65,3 +65,8 @@ The terms to the port and to the plates are Magic's metal4-over-metal3 count in 
 - The WIRE LOADS section is removed.
 
 No device size, value or connection changed.
+
+Later changes:
+
+- The base MIM went from 23 to 18.5 um (1.07 to 0.70 pF) once the extracted capacitance of all four leaves was known (doc/notes/layout.md). Its via4 rows are clipped to the metal5 rails, which a smaller base would otherwise leave them past (m5.3).
+- The switches are written finger by finger (16 and 32 fingers of w=5 with m and mult), as drawn and extracted. The figures above were read before both changes.

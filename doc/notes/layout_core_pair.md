@@ -77,3 +77,5 @@ Capacitance that the merged netlist adds, summed over the C lines touching each 
 - The WIRE LOADS section is removed.
 
 No transistor or MIM size and no connection changed.
+
+After the varactor's schematic was found to simulate ten times its drawn loss in the w=680 nf=136 form (doc/notes/layout.md), the pairs and the bypass switches were rewritten finger by finger as well (64 fingers of w=5, 32 of w=4, 4 of w=5, each with m and mult), with the per-finger junction areas of the merged extraction. LVS and the extracted view still match.

@@ -21,15 +21,15 @@ Inside ring the probe nets are m0 to m3 (slab mid-points), tail0 to tail3 (core 
 
 **tank.** Each slab is two 1.0 nH halves with 1.05 ohm each and 60 fF to substrate at both ends and the mid-point. Facing halves of opposite slabs couple with k = -0.04 in the ring's rotational sense. The cross arms and the star lines are as planned. The pick-up loop is two 0.5 nH halves about loop_ct, and each loop half couples with k = 0.05 to every slab half, which is k = 0.10 between the loop and each slab.
 
-**core_pair.** The pfets (w=320 l=0.15) are cross-coupled at dc. The nfets (w=128 l=0.15) take the opposite node through 1.5 pF MIMs and sit at vgn through 48 kohm. The tail is 210 copies of the w=1 l=0.5 diode unit. Both pairs are wide so that the desired mode's small-signal gain reaches 2.5 at code 11 and vtune 0.2, where the inductor's fixed series resistance makes the tank the lossiest.
+**core_pair.** The pfets (64 fingers of w=5 l=0.15) are cross-coupled at dc. The nfets (32 fingers of w=4 l=0.15) take the opposite node through 1.5 pF MIMs and sit at vgn through 51 kohm. The tail is 210 copies of the w=2 l=1 mirror unit. Both pairs are wide so that the desired mode's small-signal gain reaches 2.5 at code 11 and vtune 0.2, where the inductor's fixed series resistance makes the tank the lossiest.
 
-**varactor_pair.** Each side is an inversion-mode pfet (w=680 l=0.35, 5 um fingers), gate on vtune and well on vdd, with source and drain coupled to the tank node by 9 pF and biased from vch through 100 kohm. A low vtune inverts the channel and lowers the frequency, so the tuning slope is positive.
+**varactor_pair.** Each side is an inversion-mode pfet (136 fingers of w=5 l=0.35), gate on vtune and well on vdd, with source and drain coupled to the tank node by 9 pF and biased from vch through 246 kohm. A low vtune inverts the channel and lowers the frequency, so the tuning slope is positive.
 
-**band_bank.** A fixed 1.07 pF MIM across the port sets the bulk of the tank capacitance. Bit 0 switches one 0.40 pF MIM per side and bit 1 two, through an nfet across the two switched plates (w=80 and w=160). A clear bit pulls both plates to vdd through 20 kohm, so the switch stays off and its junctions stay reverse biased over the whole swing.
+**band_bank.** A fixed 0.70 pF MIM across the port sets the bulk of the tank capacitance (1.07 pF before the leaves were drawn, see DR19 below). Bit 0 switches one 0.40 pF MIM per side and bit 1 two, through an nfet across the two switched plates (w=80 and w=160). A clear bit pulls both plates to vdd through 20 kohm, so the switch stays off and its junctions stay reverse biased over the whole swing.
 
 **mode_damper and corner_star.** 25 ohm and 5 pF from each mid-point to vss, and 50 ohm from each slab end to its star line. The star is a third of the plan's 150 ohm because the cores, once wide enough for the desired gain, left the alternate mode undamped at 150 ohm (tt) and at 75 ohm (ss_cold). In the desired mode every star line carries no current, so only mismatch makes the star cost anything.
 
-**ring_bias.** The mirror diode is 20 units of w=1 l=0.5 on iref, and vbn is the same node behind 60 ohm. A w=1 l=0.5 nfet on vbn sinks 9.2 uA with its drain at 0.3 V, 10.0 uA at 0.84 V and 10.7 uA at 1.5 V (tt, operating point outside the project benches), so it is within 5% of 10 uA for drains from about 0.4 to 1.3 V. The tail line (vtail) is the diode's voltage through 500 kohm and 10 pF. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. Both lines are filtered by 500 kohm. A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
+**tail_mirror and ring_bias.** The mirror diode is 20 units of w=2 l=1 on iref, drawn with its disable switch and the tail line's filter (477 kohm in five 0.35 um strips, sixteen 29 um MIMs, 27 pF) in tail_mirror, a leaf of its own beside ring_bias. vbn is the diode node behind 60 ohm in ring_bias, and every sink on it in the other blocks is the same unit repeated. The tail line (vtail) is the diode's voltage through the filter. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. Both lines are filtered by 500 kohm. A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
 
 - a follower lifts the diode node to within about 0.15 V of its value, since iref alone needs about 15 ns to charge the 3 pF of gate load that the other blocks put on vbn;
 - replicas at ten times (tail and gate lines) and fifty times (channel line) the standing current drive each line through a pass switch;
@@ -41,7 +41,9 @@ At the quiet operating point at tt the lines sit at vtail = vbn = 0.835 V, vgn =
 
 ## Start state of the benches
 
-The tuning and headroom benches start from an operating point in which the tank is held at its oscillating mean and the coupled nodes are left to the operating point, so each MIM carries its settled charge. The oscillating mean is the enabled quiet level plus 0.20 V. We read this step at tt, code 01, vtune 0.9 V from two 150 ns runs outside the project benches: an enable run (en stepped at 5 ns), where the tank settles at 1.208 V, and a run with every coupled node tied to its line's value through 10 kohm, which settles at 1.207 V, against a quiet level of 1.005 V. The same step is used at every corner. The coupled nodes then start at their lines' values, which is where they settle, because their bias resistors carry no dc current.
+The ring benches start with the tank held at its oscillating mean for the first 10 ps (benches/settled_start.inc), so each MIM-coupled node starts with its settled charge. The tuning bench finds that mean at each code and vtune end from a 30 ns run of its own, started from the enabled quiet level plus 0.20 V, and its measured 40 ns run starts from the mean that the short run settles at. The startup, system and pnoise benches read the mean in the same way from their own runs. The coupled nodes then start at their lines' values, which is where they settle, because their bias resistors carry no dc current.
+
+The first tuning bench used the quiet level plus a fixed 0.20 V read at tt, at every corner. That step was read from two 150 ns runs at tt, code 01, vtune 0.9 V outside the project benches (an enable run settling at 1.208 V and a run with every coupled node tied to its line, 1.207 V, against a quiet level of 1.005 V), and it was never checked at the other corners.
 
 The slab ends cannot be given their antiphase start as initial conditions, because ngspice holds initial-condition nodes through the operating point, and a held difference across a slab puts a current of amperes into its inductors. The benches instead kick every slab with 4 mA for 0.2 ns from its B end into its A end, which starts the desired pattern at about 0.2 V per end.
 
@@ -51,7 +53,10 @@ benches/modes.sp linearises the whole ring, with its loads, at its quiet operati
 
 The quadrature mode sits above the desired mode rather than below it as in the plan, because most of our capacitance is across the core ports (the base MIM and the cores' own), and a mode with the ports 90 degrees apart sees only half of it. In that pattern the pfet pair also works as two diodes on the ports' common part, so the cores load the mode instead of driving it.
 
-## Results
+## First-cut results (schematic)
+
+The figures in this section are from the first cut, before the leaves were drawn, with the varactors and pairs written as single multi-finger devices.
+
 
 Schematic, tuning bench, tt. Frequencies in MHz.
 
@@ -113,8 +118,7 @@ Figures in this section come from enable runs at tt outside the project benches,
 
 ## Open points
 
-- ad_min is 2.21 at ss_hot, under the 2.5 that we meet at tt, where the hot pfets and nfets give less gm for the same tail current.
-- The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick. It has been run at tt only.
+- The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick.
 - The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
 - The precharge costs about 4 mA for the length of the run.
 
@@ -141,6 +145,18 @@ What is left at the worst point (0.4 and 1.6 V, tt) after attempt 3:
 - the fast part, -113.4, mostly the nfet pair's flicker;
 - the tail devices' own noise, -119.1 at 1.6 V, which only a larger tail area (with the mirror diode's unit changed to match) would lower;
 - the sixteen coupled-node resistors, -121.6 at 0.4 V, which fall with larger resistors at the cost of slower recovery.
+
+### Before drawing
+
+The stretch held by 0.5 dB on the schematic (-116.49 dBc/Hz at tt in the last whole run of the first cut), and extraction adds capacitance and loss, so we cut the largest terms before the leaves were drawn. Each row is one pnoise run at tt on the schematic (estimate), the worst of its three vtune points. The fast part reads steadier than before (kick linearity 3 to 6% of the peak) because the kicks are now 50 fC with matched breakpoints (doc/notes/pnoise.md).
+
+| Attempt | Change | pn_1mhz_dbc | Worst point and its main terms |
+|---|---|---|---|
+| 4 | tail and mirror unit w=1 l=0.5 to w=2 l=1, every mirror in the macro to match | -117.15 | 0.4 V: channel line -122.9, coupled-node resistors -121.9, fast -123.6; tail devices at 1.6 V -123.6 (was -119.1) |
+| 5 | as 4, varactor channel resistors 100 to 250 kohm | -118.76 | 0.4 V: fast -123.4, coupled-node resistors -125.4, tail devices -125.6, channel line -126.5 |
+| 6 | as 5, nfet pair l=0.15 to 0.25 at the same W/L (w=208) | -117.98 | 1.6 V: tail devices -121.4, with the tail pushing up from -654 to -814 MHz/V; the carrier at code 01, 0.9 V fell 60 MHz and the desired-mode gain at ss_hot from 2.25 to 2.18 (modes bench, schematic) |
+
+We kept attempt 5 and dropped the longer nfets. The channel resistors are drawn as seven 0.35 um strips (246 kohm). On the extracted ring the estimate at tt is -118.47 dBc/Hz, 2.5 dB inside the stretch (pnoise bench, tt, extracted leaves, estimate), with the worst point at vtune 1.6 V: tail devices -121.4, tail line -127.3, gate line -128.5, fast part -126.4. The tail devices' noise reaches the carrier through the tail current's pushing (-822 MHz/V on vtail there), so a larger tail unit is the next lever.
 
 ## Settling after enable
 
