@@ -194,3 +194,15 @@ With attempt 3 in place the other rows at tt still hold (schematic, one run each
 | system | f_carrier_mhz 2498.0, idd_ma 12.86, divide_count 16, count_error 0 |
 
 The system run was made with attempt 2, which has the same standing circuit as attempt 3 and differs only in how the tail line is precharged. The reenable and headroom benches have not been run since these changes.
+
+## Settled start against a long enable run
+
+The ring benches start from the tank's oscillating mean, with every coupled node at its line. We checked that start once against one enable run long enough for the varactor channels to settle (246 kohm and about 12 pF, five time constants in 15 us), at ss_hot, code 00, vtune 1.6 V, where the channels sit furthest from their quiet level. `make settle-check` runs both parts in one deck (benches/settle_check.sp, through benches/long.toml), about two hours on one core.
+
+| Run | Max step | Carrier (MHz) |
+|---|---|---|
+| tuning bench, settled start | 5 ps | 2573.2 |
+| settled start as in the tuning bench | 20 ps | 2553.7 |
+| enable run, carrier 15 us after en | 20 ps | 2557.5 |
+
+The settled start is 0.15% below the long run at the same step, inside the 0.5% that settle_error allows after 150 ns. The 20 ps step, which the long run needs to finish in two hours, alone lowers the carrier by 0.76%, so the two runs were compared at the same step. These three runs were made on a copy of the design before the leaves were drawn (schematic leaves, 250 kohm channel resistors of the generic poly model, base MIM 1.07 pF), as single `signoff sim` runs at ss_hot. The combined deck was checked on a 160 ns version only, and has not been run in full on the drawn ring.
