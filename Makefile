@@ -3,6 +3,7 @@ BUILD := build
 IVERILOG ?= iverilog
 CONFIG := signoff/belcross.toml
 RING_CONFIG := signoff/ring.toml
+CROSSING_CONFIG := signoff/crossings.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LEAVES := core_pair varactor_pair band_bank tail_mirror
 
@@ -45,29 +46,35 @@ logic: all
 
 signoff: all
 	signoff run $(RING_CONFIG)
+	signoff run $(CROSSING_CONFIG)
 	signoff run $(CONFIG)
 
 test: all unit
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(RING_CONFIG)
+	signoff run $(CROSSING_CONFIG)
 	signoff run $(CONFIG)
 
 # RUNS OUTSIDE CI
 # Their figures are recorded in doc/notes.
 LONG := benches/long.toml
-CROSSINGS := ss_cold ff_hot_lv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
-CROSSING_BENCHES := modes tuning headroom detector prescaler
+# Slow and cold at 1.71 V is the ss_cold corner, which CI runs.
+CROSSINGS := ff_hot_lv ss_cold_lowrc ss_hot_lowrc ff_cold_highrc ff_hot_highrc
+CROSSING_BENCHES := modes tuning headroom detector prescaler startup
 
 settle-check: all
 	signoff sim $(LONG) settle_check --corner ss_hot
 
+# Every bench runs at every crossing, and a miss fails the target at the end.
 crossings: all
+	failed=""; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim $(LONG) $$bench --corner $$corner || exit 1; \
+	    signoff sim $(LONG) $$bench --corner $$corner --samples 0 || failed="$$failed $$bench@$$corner"; \
 	  done; \
-	done
+	done; \
+	if [ -n "$$failed" ]; then echo "missed or not run:$$failed"; exit 1; fi
 
 clean:
 	rm -rf $(BUILD)

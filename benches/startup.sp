@@ -10,6 +10,12 @@
 vmismatch mismatch_flag 0 {MC_MM_SWITCH}
 rmismatch mismatch_flag 0 1meg
 
+* seeded_runs=0 (a row's at = {seeded_runs = 0}) leaves the three seeded runs
+* out, where a row reads only the enable run against the settled reference.
+.param seeded_runs=1
+vseeded seeded_flag 0 {seeded_runs}
+rseeded seeded_flag 0 1meg
+
 * SUPPLIES AND REFERENCE
 vdd vdd 0 {vdd}
 iiref vdd iref dc 200u
@@ -64,6 +70,8 @@ option noinit
 op
 let mismatch_run = v(mismatch_flag)
 set mismatch_text = "$&mismatch_run"
+let seeded_run = v(seeded_flag)
+set seeded_text = "$&seeded_run"
 destroy all
 
 * KICK SIZE
@@ -139,6 +147,11 @@ else
   linearize
   wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
   destroy all
+end
+
+if $seeded_text < 0.5
+  echo "seeded runs not run: the settling figure only"
+  quit 0
 end
 
 * SEEDED RUNS

@@ -10,6 +10,7 @@ from runlog import InputError, fail, run_folder
 
 SEEDED = ["quadrature_low.dat", "quadrature_high.dat", "alternate_high.dat"]
 SAMPLE_MARK = "mismatch sample: settled reference not run"
+SEEDED_MARK = "seeded runs not run: the settling figure only"
 
 
 def frequency_between(ring, start, stop):
@@ -44,13 +45,35 @@ def startup_figures(enable, seeded, settled, enable_at, settle_after=150e-9, spa
         offsets += ring_offsets
     if settled is None:
         return total, times, phases, offsets, None, None, None
+    error, early, final = settle_figures(enable, settled, enable_at, settle_after, span)
+    return total, times, phases, offsets, error, early, final
+
+
+def marked(folder, mark):
+    """Whether the deck's log holds the line that says it skipped a run on purpose."""
+    log = os.path.join(folder, "run.log")
+    return os.path.exists(log) and any(line.strip() == mark for line in open(log))
+
+
+def load_seeded(folder=None):
+    """The three seeded runs, or None where the deck says it left them out."""
+    folder = folder or run_folder()
+    paths = [os.path.join(folder, name) for name in SEEDED]
+    if all(os.path.exists(path) for path in paths):
+        return [recognise.load(path) for path in paths]
+    if not any(os.path.exists(path) for path in paths) and marked(folder, SEEDED_MARK):
+        return None
+    raise InputError("seeded runs missing, and the deck did not mark them as left out")
+
+
+def settle_figures(enable, settled, enable_at, settle_after=150e-9, span=10e-9):
+    """The carrier at settle_after from enable against the settled reference's, in %."""
     when = enable_at + settle_after
     if enable.time[-1] < when + span / 2:
         raise InputError("the enable run ends before the settling check")
     early = frequency_between(enable, when - span / 2, when + span / 2)
     final = frequency_between(settled, settled.time[-1] - span, settled.time[-1])
-    error = abs(early - final) / final * 100
-    return total, times, phases, offsets, error, early, final
+    return abs(early - final) / final * 100, early, final
 
 
 def load_settled(folder=None):
@@ -59,8 +82,7 @@ def load_settled(folder=None):
     path = os.path.join(folder, "settled.dat")
     if os.path.exists(path):
         return recognise.load(path)
-    log = os.path.join(folder, "run.log")
-    if os.path.exists(log) and any(line.strip() == SAMPLE_MARK for line in open(log)):
+    if marked(folder, SAMPLE_MARK):
         return None
     raise InputError("no settled.dat, and the deck did not mark the run as a mismatch sample")
 
@@ -71,12 +93,23 @@ def main():
     args = parser.parse_args()
     try:
         enable = recognise.load("enable.dat")
-        seeded = [recognise.load(name) for name in SEEDED]
+        seeded = load_seeded()
         settled = load_settled()
-        total, times, phases, offsets, error, early, final = startup_figures(
-            enable, seeded, settled, args.enable_ns * 1e-9)
+        if seeded is None:
+            if settled is None:
+                raise InputError("neither the seeded runs nor the settled reference were run")
+            error, early, final = settle_figures(enable, settled, args.enable_ns * 1e-9)
+        else:
+            total, times, phases, offsets, error, early, final = startup_figures(
+                enable, seeded, settled, args.enable_ns * 1e-9)
     except InputError as error:
         fail(str(error))
+    if seeded is None:
+        print("startup_ns, phases and offsets not read: the seeded runs were left out")
+        print(f"carrier_150ns_mhz = {early / 1e6:.2f}")
+        print(f"carrier_settled_mhz = {final / 1e6:.2f}")
+        print(f"settle_error_pct = {error:.3f}")
+        return 0
     print("mode times (ns): enable " + " seeded ".join(f"{value:.1f}" for value in times))
     print(f"startup_ns = {total:.2f}")
     for phase in phases:

@@ -5,8 +5,8 @@ xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd
 xm2 outp inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * LOADS
-xr1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=2.9 ; 500 ohm, for clock edges steep enough that the first divider never races through at 2 GHz
-xr2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=2.9
+xr1 vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=4.0 ; 600 ohm, so the clock edges stay steep enough at low-R passives that the first divider neither races through at 2 GHz nor drops out at 3 GHz
+xr2 vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=4.0
 
 * TAIL
 xm3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=140 mult=140 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the mirror diode's unit, 140 x 10 uA

@@ -91,7 +91,7 @@ xrc head0 c0 vss sky130_fd_pr__res_high_po w=0.5 l=20 ; about 14 kohm
 xmvt c0 dv dv vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; about 1 uA/um
 xrd dv foot0 vss sky130_fd_pr__res_high_po w=0.5 l=30 ; about 21 kohm
 xmfoot0 foot0 en_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; matches the precharge foot switch
-xrfc c0 vch vss sky130_fd_pr__res_high_po w=0.35 l=540
+xrfc c0 vch vss sky130_fd_pr__res_high_po w=0.35 l=108 ; about 100 kohm: leakage into the channels at 85 C lifted vch 42 mV through 500 kohm
 * Every volt on vch moves the varactors as a volt on vtune would, and at 1 MHz
 * the eight channel resistors load the line with about 12.5 kohm of their own
 * noise. About 100 pF (four 110 um squares) shunts that to near 200 ohm.

@@ -82,3 +82,22 @@ def test_a_sample_without_reference_still_gives_its_start_up_figures():
     assert error is None and early is None and final is None
     assert total == pytest.approx(times[0] + 40, abs=2)
     assert phases and offsets
+
+
+def test_seeded_runs_are_left_out_only_where_the_deck_says_so(tmp_path):
+    with pytest.raises(InputError):
+        startup.load_seeded(str(tmp_path))
+    (tmp_path / "run.log").write_text("Note: a line\n" + startup.SEEDED_MARK + "\n")
+    assert startup.load_seeded(str(tmp_path)) is None
+    (tmp_path / startup.SEEDED[0]).write_text("time v(a0)\n0 0\n")
+    with pytest.raises(InputError):
+        startup.load_seeded(str(tmp_path))
+
+
+def test_settle_figures_alone_read_the_offset_either_way():
+    for early_mhz in (2512.5, 2487.5):
+        enable, _, settled = rings((10e-9, 10e-9, 10e-9), early_mhz=early_mhz, final_mhz=2500.0)
+        error, early, final = startup.settle_figures(enable, settled, 5e-9)
+        assert error == pytest.approx(0.5, abs=0.02)
+        assert early == pytest.approx(early_mhz * 1e6, rel=1e-4)
+        assert final == pytest.approx(2500e6, rel=1e-4)

@@ -4,7 +4,7 @@ The clock path reads the pick-up loop with a resistor-loaded CML buffer, which d
 
 | Block | Instance in the chain | Tail | Load |
 |---|---|---|---|
-| cml_buffer | one | 140 units | 500 ohm |
+| cml_buffer | one | 140 units | 600 ohm |
 | cml_divider, first | `fingers=75 length=2.25` (defaults) | 75 units a latch | 800 ohm |
 | cml_divider, second | `fingers=50 length=4.0` | 50 units a latch | 1.2 kohm |
 | cml_to_cmos | one | 30 units | pfet mirrors |
@@ -63,6 +63,7 @@ A working deck outside the project read the sink currents alone at tt and 2.5 GH
 - The first dividers used 3 um track devices at 0.5 mA a latch. Their Vgs near 0.97 V gave a hold loop gain below 1, so the latch pair sat at its balanced point and never divided. We widened the track and hold pairs to 10 um and raised the swing to 0.6 V.
 - With 0.5 nH a side of loop inductance the buffer oscillated in common mode near 6 GHz, with 0.8 Vpp on each gate. The gates, the loop inductance and the tail node's capacitance form a Colpitts. A 1.8 pF MIM on the tail node removed it.
 - At ss_hot and 2 GHz the first divider raced through and div_clk came every 6 to 7 carrier cycles. The buffer gave 0.65 Vpp with 400 ohm loads, and its edges were too slow to switch the clock pair cleanly. Loads of 500 ohm fixed it at every corner and frequency.
+- At the crossing of slow, hot transistors with low-R passives (ss, 1.71 V, 85 C, res and cap low; make crossings, schematic of the clock path) the first divider stopped following 3.0 GHz: div_clk gave 4 rising edges in 84 carrier cycles, and the first divider's output was 0.4 Vpp of carrier feedthrough. The buffer's loads, then 473 ohm (l=2.9, read from an operating point at tt), fall 15% with the low-R corner, and the clock's swing and edges with them. Longer divider loads made it worse (the race at 2 GHz came back), and a sweep of the buffer's load length in scratch copies of the prescaler deck showed the window: at that crossing 3.35 um raced at 2 GHz, while 3.5, 4.0 and 4.4 um divided by 16 at all five frequencies; 3.35 and 3.7 um also divided by 16 at 2.0 and 3.0 GHz at tt, ss_cold, ss_hot, ff_cold and fast, hot, high-R, and 4.4 um at ss_cold and at fast with high-R (cold) and low-R (hot) passives. The loads are now l=4.0, about 600 ohm. With them the prescaler bench gives 16 cycles in every period, div_clk 99.99 to 100% high and at most 0.01% low, at all four corners and all five crossings (`signoff sim benches/long.toml prescaler --corner C`, one run each); clk_vpp is lowest at ff_hot_lv, 0.650 V.
 - A plain resistor divider for the tap left the buffer tail at 0.14 V at ss_cold, because the resistors rise when cold while the pair's threshold goes up. The replica bias holds the tail at 0.31 V at ss_cold and 0.39 V at tt (operating point, schematic).
 
 ## Open points

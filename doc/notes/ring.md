@@ -29,7 +29,7 @@ Inside ring the probe nets are m0 to m3 (slab mid-points), tail0 to tail3 (core 
 
 **mode_damper and corner_star.** 25 ohm and 5 pF from each mid-point to vss, and 50 ohm from each slab end to its star line. The star is a third of the plan's 150 ohm because the cores, once wide enough for the desired gain, left the alternate mode undamped at 150 ohm (tt) and at 75 ohm (ss_cold). In the desired mode every star line carries no current, so only mismatch makes the star cost anything.
 
-**tail_mirror and ring_bias.** The mirror diode is 20 units of w=2 l=1 on iref, drawn with its disable switch and the tail line's filter (477 kohm in five 0.35 um strips, sixteen 29 um MIMs, 27 pF) in tail_mirror, a leaf of its own beside ring_bias. vbn is the diode node behind 60 ohm in ring_bias, and every sink on it in the other blocks is the same unit repeated. The tail line (vtail) is the diode's voltage through the filter. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. Both lines are filtered by 500 kohm. A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
+**tail_mirror and ring_bias.** The mirror diode is 20 units of w=2 l=1 on iref, drawn with its disable switch and the tail line's filter (477 kohm in five 0.35 um strips, sixteen 29 um MIMs, 27 pF) in tail_mirror, a leaf of its own beside ring_bias. vbn is the diode node behind 60 ohm in ring_bias, and every sink on it in the other blocks is the same unit repeated. The tail line (vtail) is the diode's voltage through the filter. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. The gate line is filtered by 500 kohm and the channel line by 100 kohm (500 kohm until the crossings, doc/notes/crossings.md). A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
 
 - a follower lifts the diode node to within about 0.15 V of its value, since iref alone needs about 15 ns to charge the 3 pF of gate load that the other blocks put on vbn;
 - replicas at ten times (tail and gate lines) and fifty times (channel line) the standing current drive each line through a pass switch;
@@ -121,6 +121,7 @@ Figures in this section come from enable runs at tt outside the project benches,
 - The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick.
 - The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
 - The precharge costs about 4 mA for the length of the run.
+- At the slow, cold crossing with low-R, low-C passives the ring grows only after the enable pulse, and the carrier 150 ns after enable is 0.74% low; the desired mode's gain is 2.39 at the fast, hot crossing with high-R, high-C passives. Both are in doc/notes/crossings.md and signoff/pending. The channel line's filter is now 100 kohm, since leakage through the old 500 kohm lifted vch by 42 mV at 85 C.
 
 ## Phase-noise row
 
