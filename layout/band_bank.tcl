@@ -11,56 +11,11 @@ set base_side 18.5
 # switches, the base MIM and the inverters are drawn once, with side = 1.
 set side 1
 
-proc rect {layer x1 y1 x2 y2} {
-    global side
-    if {$side < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc mark {text layer x1 y1 x2 y2 {index 0}} {
-    global side
-    if {$side < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    if {$index > 0} {port make $index}
-}
-
-# Places a generator device with its lower left corner at (x, y) and
-# returns its width.
-proc device {kind name x y params {turn 0}} {
-    global side perum
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$kind $name \
-        {*}[dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
-    select cell $name
-    if {$turn} {clockwise 90}
-    set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) / double($perum)}]
-    if {$side < 0} {
-        sideways
-        set x [expr {-$x - $width}]
-    }
-    move to ${x}um ${y}um
-    select clear
-    return $width
-}
+source layout/mirrored.tcl
 
 # BUSES
 # name, bottom edge, port index
-foreach {net y index} {vss 0.5 6 vdd 2.3 5 band0 4.1 4 band1 5.9 3} {
-    set bus($net) $y
-    rect metal1 -25.0 $y 25.0 [expr {$y + 1.0}]
-    mark $net metal1 -25.0 $y -24.0 [expr {$y + 1.0}] $index
-}
-
-# Drops an m2 lead from (x1..x2, top) onto a bus with a via.
-proc lead {net x1 x2 top} {
-    global bus
-    set y $bus($net)
-    rect metal2 $x1 $y $x2 $top
-    set c [expr {($x1 + $x2) / 2.0}]
-    rect via1 [expr {$c - 0.13}] [expr {$y + 0.2}] [expr {$c + 0.13}] [expr {$y + 0.8}]
-}
+buses {vss 0.5 6 vdd 2.3 5 band0 4.1 4 band1 5.9 3} 25.0 1.0
 
 # Metal1 to metal3 stack on a resistor head whose left edge is at x.
 proc head {x y0 y1 {up 1}} {

@@ -7,36 +7,8 @@ set perum [lindex [box values] 2]
 # Every coordinate below is in the n half's frame, and side flips it.
 set side 1
 
-proc rect {layer x1 y1 x2 y2} {
-    global side
-    if {$side < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
+source layout/mirrored.tcl
 
-proc mark {text layer x1 y1 x2 y2 {index 0}} {
-    global side
-    if {$side < 0} {lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2}
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $text c $layer
-    if {$index > 0} {port make $index}
-}
-
-# Places a generator device with its lower left corner at (x, y).
-proc device {kind name x y params} {
-    global side perum
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$kind $name \
-        {*}[dict merge [sky130::sky130_fd_pr__${kind}_defaults] $params]
-    select cell $name
-    if {$side < 0} {
-        sideways
-        set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) / double($perum)}]
-        set x [expr {-$x - $width}]
-    }
-    move to ${x}um ${y}um
-    select clear
-}
 
 # DEVICE ORIGINS
 set cap_x 1.0;   set cap_y 14.0
@@ -47,21 +19,7 @@ set sw_x 6.0;    set sw_y 20.5
 
 # BUSES
 # name, bottom edge, port index
-set buses {vss 0.5 7 vdd 2.5 6 vch 4.5 4 pulse_b 6.5 5 vtune 8.5 3}
-foreach {net y index} $buses {
-    set bus($net) $y
-    rect metal1 -61.5 $y 61.5 [expr {$y + 1.2}]
-    mark $net metal1 -61.5 $y -60.5 [expr {$y + 1.2}] $index
-}
-
-# Drops an m2 lead from (x1..x2, top) onto a bus with a via.
-proc lead {net x1 x2 top} {
-    global bus
-    set y $bus($net)
-    rect metal2 $x1 $y $x2 $top
-    set c [expr {($x1 + $x2) / 2.0}]
-    rect via1 [expr {$c - 0.13}] [expr {$y + 0.2}] [expr {$c + 0.13}] [expr {$y + 1.0}]
-}
+buses {vss 0.5 7 vdd 2.5 6 vch 4.5 4 pulse_b 6.5 5 vtune 8.5 3} 61.5 1.2
 
 proc half {tank chan index} {
     global side cap_x cap_y var_x var_y bias_x bias_y ser_x ser_y sw_x sw_y
