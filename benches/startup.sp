@@ -93,15 +93,24 @@ destroy all
 save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 
 * ENABLE RUN
-* Code 11 at its low end, the slowest start; en steps at 5 ns.
+* Code 11 at its low end, the slowest start; en steps at 5 ns. The nominal
+* run reaches 170 ns for the settling check at 150 ns. A mismatch sample reads
+* no settling figure and stops at 120 ns, which still reads a start of up to
+* 116 ns (a later one fails the row).
+set enable_stop = 170n
+set level_from = 130n
+if $mismatch_text > 0.5
+  set enable_stop = 120n
+  set level_from = 80n
+end
 alterparam en_level=0
 alterparam en_delay=5n
 alterparam code1=1
 alterparam code0=1
 alterparam vtune_v=0.2
 reset
-tran 5p 170n 0 20p
-meas tran tank_level avg v(a0) from=130n to=170n
+tran 5p $enable_stop 0 20p
+meas tran tank_level avg v(a0) from=$level_from to=$enable_stop
 if tank_level < 0.2
   echo "error: no tank level at the end of the enable run"
   quit 1
@@ -156,6 +165,8 @@ end
 
 * SEEDED RUNS
 * The biased ring (en high in the operating point) from 10 mV in a parasitic pattern.
+* Each run is 80 ns, which reads a start of up to 76 ns; the seeded starts take
+* 3 to 11 ns, and one slower than 76 ns fails the row.
 * seed_c is 10 mV on the slab end's capacitance, taken from the frequency plan
 * (6.2 pF a node at code 11 low end, 3.1 pF at code 00 high end).
 alterparam en_level=1
@@ -170,7 +181,7 @@ alterparam seed_b2=1
 alterparam seed_a3=0
 alterparam seed_b3=0
 reset
-tran 5p 120n 0 20p
+tran 5p 80n 0 20p
 linearize
 wrdata quadrature_low.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
@@ -180,7 +191,7 @@ alterparam code0=0
 alterparam vtune_v=1.6
 alterparam seed_c=31f
 reset
-tran 5p 120n 0 20p
+tran 5p 80n 0 20p
 linearize
 wrdata quadrature_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all
@@ -194,7 +205,7 @@ alterparam seed_b2=1
 alterparam seed_a3=-1
 alterparam seed_b3=-1
 reset
-tran 5p 120n 0 20p
+tran 5p 80n 0 20p
 linearize
 wrdata alternate_high.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
 destroy all

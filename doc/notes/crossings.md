@@ -118,7 +118,29 @@ of the mode table at that crossing, on edited copies of the extracted netlists:
 
 No one change reaches 2.5 within the current budget; wider bank switches with a few
 more tail units would, with the band plan and core_pair redrawn. Not mended yet:
-desired_gain at ff_hot_highrc is listed in signoff/pending with 2.39.
+desired_gain at ff_hot_highrc is listed in signoff/pending with 2.40 (2.39 before the
+channel-line change).
+
+## After the changes
+
+The mode table, tuning and headroom benches were run again at every crossing with the
+600 ohm buffer loads and the 100 kohm channel-line filter (one `signoff sim` run each,
+schematic blocks with the drawn leaves extracted). The detector bench does not hold the
+changed parts and was not run again.
+
+| Bench: figure | ff_hot_lv | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| modes: mode_margin | 0.416 | 0.470 | 0.378 | 0.280 | 0.309 |
+| modes: ad_min (at least 2.5) | 2.608 | 3.659 | 2.790 | 3.330 | **2.402** |
+| tuning: cover_mhz | 113.60 | 87.78 | 100.16 | 115.64 | 90.35 |
+| tuning: lowest swing (Vpp) | 1.865 | 2.177 | 2.001 | 1.937 | 1.624 |
+| tuning: lowest code tuning (%) | 13.87 | 11.81 | 12.95 | 13.35 | 14.09 |
+| headroom: tail margin (mV) | 118.8 | 244.7 | 148.6 | 331.8 | 217.9 |
+| startup: settle_error_pct | 0.249 | **0.736** | | | 0.211 |
+
+The settle_error figures are attempt 2's above. The first whole run of
+signoff/crossings.toml (kind models, as belcross.toml) read the same 0.736% and 2.402,
+and met the other four rows.
 
 ## In CI
 

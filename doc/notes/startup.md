@@ -47,3 +47,15 @@ level was too, and the reference carried part of the same error: settle_error_pc
 0.296% there. The reference run is now repeated once from its own tank level (0.850 V
 from the enable run, 0.867 V from the first reference run), which read 0.006% (startup,
 ss_cold, schematic, no mismatch samples).
+
+## Run lengths for the CI budget
+The whole CI run took 270 core-minutes with 120 ns seeded runs and a 170 ns enable run on
+every mismatch sample (CI run of commit 6f78306), against about 200 for the project. The
+start-up bench was 165 of them. The seeded starts took 3 to 11 ns in every run there, so
+the seeded runs are now 80 ns, which still reads a start of up to 76 ns. A mismatch sample
+reads no settling figure, so its enable run stops at 120 ns, which reads a start of up to
+116 ns; the nominal run keeps 170 ns for the settling check. A start later than a run can
+read scores as never settled and fails the row, so the shorter runs can only fail more.
+One run at ss_cold with two samples (`signoff sim signoff/belcross.toml startup --corner
+ss_cold --samples 2`) read the same nominal figures as CI (enable 74 ns, seeded 7, 3 and
+3 ns) and took 345 s for the nominal run and 250 s for each sample.
