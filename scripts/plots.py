@@ -223,7 +223,7 @@ def plot_tuning(curves, path):
                   label=f"code {code}, tt")
     axes.set_xlabel("Vtune (V)")
     axes.set_ylabel("Carrier (GHz)")
-    axes.set_title("Carrier against Vtune at each band code (schematic)")
+    axes.set_title("Carrier against Vtune at each band code (drawn leaves extracted)")
     axes.set_axisbelow(True)
     axes.grid(True, color="0.92")
     axes.legend(fontsize=7.5, ncol=2, loc="upper left")
@@ -262,7 +262,7 @@ def plot_pnoise(breakdown, path):
     axes.set_yticks(positions, [label for label, _, _ in rows], fontsize=8)
     axes.set_xlim(floor, 10 * math.ceil((values.max() + 6) / 10))
     axes.set_xlabel("Phase noise at 1 MHz (dBc/Hz)")
-    axes.set_title("Phase noise at 1 MHz by source, tt (schematic, estimate)\n"
+    axes.set_title("Phase noise at 1 MHz by source, tt (drawn leaves extracted, estimate)\n"
                    f"fast sources at Vtune {breakdown['fast_vtune']:g} V, slow sources at {breakdown['vtune']:g} V",
                    fontsize=9.5)
     axes.set_axisbelow(True)
