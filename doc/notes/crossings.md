@@ -105,7 +105,8 @@ phase-noise figures include it.
 
 At ff_hot_highrc the lowest gain is at code 11 and Vtune 0.2 V (2000 MHz), 2.39 against
 the project's 2.5; the ring still starts there in 45 ns. The cores give 19.0 mS against
-8.0 mS needed, where ss_hot gives 20.2 mS against 7.9 mS: hot transistors lose gm, and
+8.0 mS needed, where ss_hot gives 20.2 mS against 7.9 mS (modes bench, `signoff sim
+benches/long.toml modes` at each corner, drawn leaves extracted): hot transistors lose gm, and
 the high-C passives lower the frequency and the tank's parallel resistance. Scratch runs
 of the mode table at that crossing, on edited copies of the extracted netlists:
 
@@ -117,7 +118,9 @@ of the mode table at that crossing, on edited copies of the extracted netlists:
 | both pairs 20% wider | 2.434 | code 00 top 51 MHz lower |
 
 No one change reaches 2.5 within the current budget; wider bank switches with a few
-more tail units would, with the band plan and core_pair redrawn. Not mended yet:
+more tail units would, with the band plan and core_pair redrawn. No design attempt has
+been made yet (the table above is a sensitivity study on copies, not a change to the
+design). Not mended yet:
 desired_gain at ff_hot_highrc is listed in signoff/pending with 2.40 (2.39 before the
 channel-line change).
 
@@ -152,6 +155,11 @@ signoff/crossings.toml holds the cases, run whole by `make test`:
 | desired_gain | ff_hot_highrc | modes |
 | settle_error_hot | ff_hot_lv, ff_hot_highrc | startup, enable run and reference only |
 | settle_error_low_rc | ss_cold_lowrc | startup, enable run and reference only |
+
+The configuration is of kind models, as belcross.toml. Its first run as kind analog failed
+every row because the schematic blocks (ring_bias, the clock path, the detector) have no
+layout, which kind analog requires; under kind models they are simulated from their
+schematics and the four drawn leaves from their extraction.
 
 The two settling rows set seeded_runs=0 (a row's `at`), which leaves the startup deck's
 three seeded runs out; those rows read only the enable run and the reference.

@@ -121,7 +121,7 @@ Figures in this section come from enable runs at tt outside the project benches,
 - The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick.
 - The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
 - The precharge costs about 4 mA for the length of the run.
-- At the slow, cold crossing with low-R, low-C passives the ring grows only after the enable pulse, and the carrier 150 ns after enable is 0.74% low; the desired mode's gain is 2.39 at the fast, hot crossing with high-R, high-C passives. Both are in doc/notes/crossings.md and signoff/pending. The channel line's filter is now 100 kohm, since leakage through the old 500 kohm lifted vch by 42 mV at 85 C.
+- At the slow, cold crossing with low-R, low-C passives the ring grows only after the enable pulse, and the carrier 150 ns after enable is 0.74% low; the desired mode's gain is 2.40 at the fast, hot crossing with high-R, high-C passives (signoff/crossings.toml in the CI run of e599dab, drawn leaves extracted). Both are in doc/notes/crossings.md and signoff/pending. The channel line's filter is now 100 kohm, since leakage through the old 500 kohm lifted vch by 42 mV at 85 C.
 
 ## Phase-noise row
 

@@ -57,5 +57,5 @@ reads no settling figure, so its enable run stops at 120 ns, which reads a start
 116 ns; the nominal run keeps 170 ns for the settling check. A start later than a run can
 read scores as never settled and fails the row, so the shorter runs can only fail more.
 One run at ss_cold with two samples (`signoff sim signoff/belcross.toml startup --corner
-ss_cold --samples 2`) read the same nominal figures as CI (enable 74 ns, seeded 7, 3 and
+ss_cold --samples 2`, drawn leaves extracted) read the same nominal figures as CI (enable 74 ns, seeded 7, 3 and
 3 ns) and took 345 s for the nominal run and 250 s for each sample.
