@@ -78,3 +78,6 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# CONTROLLER LAYOUT
+include flow/flow.mk

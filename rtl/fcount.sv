@@ -16,7 +16,7 @@ module fcount (
   output logic        too_high
 );
 
-  typedef enum logic [2:0] {IDLE, CLEAR, GATE, SETTLE, FLAG} state_t;
+  typedef enum logic [1:0] {IDLE, CLEAR, GATE, SETTLE} state_t;
 
   state_t      state;
   logic [1:0]  reset_sync;
@@ -114,21 +114,21 @@ module fcount (
             remaining <= remaining - 10'd1;
           end
 
+        // The count and the flags are loaded together, so the sample can hold
+        // the count as it stood two cycles after the gate fell while done
+        // still rises at S0 + 7 + W. Any div_clk above 50 MHz has landed its
+        // last increment by then.
         SETTLE:
-          if (settle == 2'd2) begin
-            state <= FLAG;
-            count <= sampled;
+          if (settle == 2'd3) begin
+            state    <= IDLE;
+            count    <= sampled;
+            done     <= 1'b1;
+            too_low  <= sampled < limit_low;
+            too_high <= sampled > limit_high;
+            pass     <= !(sampled < limit_low) && !(sampled > limit_high);
           end else begin
             settle <= settle + 2'd1;
           end
-
-        FLAG: begin
-          state    <= IDLE;
-          done     <= 1'b1;
-          too_low  <= count < limit_low;
-          too_high <= count > limit_high;
-          pass     <= !(count < limit_low) && !(count > limit_high);
-        end
 
         default: state <= IDLE;
       endcase

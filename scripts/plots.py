@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt
 from PIL import Image
 
 from linefit import line_error_pct
-from runlog import NUMBER, InputError, fail, read_points
+from runlog import NUMBER, InputError, fail, read_points, read_table
 
 CODES = ("00", "01", "10", "11")
 BAND_MHZ = (2450.0, 2550.0)
@@ -181,6 +181,50 @@ def read_breakdown(path):
             "slow_total": blocks[vtune]["slow"], "total": blocks[vtune]["total"]}
 
 
+LAW_LINE = re.compile(rf"^law code (\d\d): c_min ({NUMBER}) pF, c_span ({NUMBER}) pF, "
+                      rf"v_mid ({NUMBER}) V, v_width ({NUMBER}) V")
+MODEL_POINT = re.compile(rf"^(fit point|point): code (\d\d) vtune ({NUMBER}) ring_mhz ({NUMBER}) ")
+
+
+def read_model(path):
+    """Each code's fitted law and its ring points (Vtune, MHz, checked or fitted) from the model bench."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}")
+    laws, points = {}, {}
+    for line in lines:
+        law = LAW_LINE.match(line)
+        if law:
+            laws[law.group(1)] = tuple(float(law.group(index)) for index in range(2, 6))
+            continue
+        point = MODEL_POINT.match(line)
+        if point:
+            points.setdefault(point.group(2), []).append(
+                (float(point.group(3)), float(point.group(4)), point.group(1) == "point"))
+        elif line.startswith(("point:", "fit point:", "law code")):
+            raise InputError(f"garbled model line in {path}: {line}")
+    missing = [code for code in CODES if code not in laws or code not in points]
+    if missing:
+        raise InputError(f"{path} has no law or no points for code {', '.join(missing)}")
+    return laws, points
+
+
+def law_mhz(law, vtune, inductance_h=1.92e-9):
+    minimum, span, middle, width = (law[0] * 1e-12, law[1] * 1e-12, law[2], law[3])
+    capacitance = minimum + span / (1 + np.exp((np.asarray(vtune, float) - middle) / width))
+    return 1e-6 / (2 * np.pi * np.sqrt(inductance_h * capacitance))
+
+
+def read_enable(path):
+    """Time (ns) and core 0's port voltage (a0 less b3) from an enable run's table."""
+    names, data = read_table(path)
+    wanted = [name for name in ("v(a0)", "v(b3)") if name in names]
+    if len(wanted) != 2:
+        raise InputError(f"{path} has no v(a0) and v(b3) columns")
+    return data[:, 0] * 1e9, data[:, names.index("v(a0)")] - data[:, names.index("v(b3)")]
+
+
 def figure_value(line, path):
     words = line.split("=")
     if len(words) != 2 or not re.fullmatch(NUMBER, words[1].strip()):
@@ -270,6 +314,45 @@ def plot_pnoise(breakdown, path):
     save(figure, path)
 
 
+def plot_model(models, path):
+    corners = list(models)
+    figure, grid = plt.subplots(2, (len(corners) + 1) // 2, figsize=(7.6, 5.6), sharex=True, squeeze=False)
+    sweep = np.linspace(0.2, 1.6, 57)
+    for axes, corner in zip(grid.flat, corners):
+        laws, points = models[corner]
+        for code in CODES:
+            colour = CODE_COLOURS[code]
+            axes.plot(sweep, law_mhz(laws[code], sweep) / 1e3, "-", color=colour, linewidth=1)
+            fitted = np.array([(v, f) for v, f, checked in points[code] if not checked])
+            checked = np.array([(v, f) for v, f, checked in points[code] if checked])
+            axes.plot(fitted[:, 0], fitted[:, 1] / 1e3, "o", color=colour, markersize=3)
+            axes.plot(checked[:, 0], checked[:, 1] / 1e3, "x", color=colour, markersize=4)
+        axes.set_title(corner, fontsize=9)
+        axes.grid(True, color="0.92")
+    for axes in grid[-1]:
+        axes.set_xlabel("Vtune (V)")
+    for axes in grid[:, 0]:
+        axes.set_ylabel("Carrier (GHz)")
+    grid.flat[0].plot([], [], "o", color="0.4", markersize=3, label="ring, fit")
+    grid.flat[0].plot([], [], "x", color="0.4", markersize=4, label="ring, check")
+    grid.flat[0].plot([], [], "-", color="0.4", label="model law")
+    grid.flat[0].legend(fontsize=7, loc="lower right")
+    figure.suptitle("Model against the ring, codes 00 to 11 (model bench, drawn leaves extracted)", fontsize=10)
+    save(figure, path)
+
+
+def plot_startup(enables, path):
+    figure, axes = plt.subplots(len(enables), 1, figsize=(6.4, 1.9 * len(enables) + 0.8), sharex=True)
+    for row, (corner, (time, port)) in zip(np.atleast_1d(axes), enables.items()):
+        row.plot(time, port, color="tab:blue", linewidth=0.4)
+        row.set_ylabel(f"{corner}\na0 - b3 (V)", fontsize=8)
+        row.grid(True, color="0.92")
+    np.atleast_1d(axes)[-1].set_xlabel("Time (ns), en rises at 5 ns")
+    np.atleast_1d(axes)[0].set_title("Core 0 port from enable, code 11, Vtune 0.2 V (startup bench, drawn leaves extracted)",
+                                     fontsize=9)
+    save(figure, path)
+
+
 # MAIN
 
 def main():
@@ -287,22 +370,34 @@ def main():
                 for corner in corners}
         slope = {corner: read_figure(run_file(args.runs, "curves", corner, "run.log"), "kvco_max_mhz_per_v")
                  for corner in corners}
-        ring_ma = ring["tt"]
-        vdd = read_supply(run_file(args.runs, "curves", "tt", "run.sp"))
-        if ring_ma <= 0:
-            raise InputError(f"ring_idd_ma is {ring_ma}, not a positive current")
-        power = ring_ma * 1e-3 * vdd
-        fom = fom_db(breakdown["pn_1mhz_dbc"], breakdown["carrier_mhz"] * 1e6, OFFSET_HZ, power)
+        merits = {}
+        for corner in corners:
+            found = breakdown if corner == "tt" else read_breakdown(run_file(args.runs, "pnoise", corner, "command.log"))
+            vdd = read_supply(run_file(args.runs, "curves", corner, "run.sp"))
+            if ring[corner] <= 0:
+                raise InputError(f"ring_idd_ma at {corner} is {ring[corner]}, not a positive current")
+            power = ring[corner] * 1e-3 * vdd
+            merits[corner] = (found, power, fom_db(found["pn_1mhz_dbc"], found["carrier_mhz"] * 1e6, OFFSET_HZ, power))
+        _, power, fom = merits["tt"]
+        models = {corner: read_model(run_file(args.runs, "model", corner, "command.log")) for corner in corners}
+        enables = {corner: read_enable(run_file(args.runs, "startup", corner, "enable.dat"))
+                   for corner in ("tt", "ss_cold") if corner in corners}
         os.makedirs(args.out, exist_ok=True)
         plot_tuning(curves, os.path.join(args.out, "tuning.png"))
         plot_detector(detector, os.path.join(args.out, "detector.png"))
         plot_pnoise(breakdown, os.path.join(args.out, "pnoise.png"))
+        plot_model(models, os.path.join(args.out, "model.png"))
+        plot_startup(enables, os.path.join(args.out, "startup.png"))
     except InputError as error:
         fail(str(error))
     for corner in corners:
         ranges = ", ".join(f"code {code} {curves[corner][code][1].min():.0f} to {curves[corner][code][1].max():.0f}"
                            for code in CODES)
         print(f"{corner}: ring_idd_ma {ring[corner]:.3f}, kvco_max_mhz_per_v {slope[corner]:.0f}, MHz {ranges}")
+    for corner in corners:
+        found, corner_power, corner_fom = merits[corner]
+        print(f"{corner}: pn {found['pn_1mhz_dbc']:.2f} dBc/Hz at Vtune {found['vtune']:g} V, "
+              f"carrier {found['carrier_mhz']:.1f} MHz, ring {corner_power * 1e3:.2f} mW, FoM {corner_fom:.1f} dB")
     print(f"ring_power_mw = {power * 1e3:.2f}")
     print(f"fom_pn_dbc = {breakdown['pn_1mhz_dbc']:.2f}")
     print(f"fom_vtune_v = {breakdown['vtune']:g}")

@@ -281,41 +281,43 @@ def slow_terms(bench, code, vtune, base, tail_density):
     return terms
 
 
-def main():
-    code = (0, 1)
-    try:
-        bench = Bench()
-        bench.settle_tank(code, 0.9)
-        port, state, frequency, linearity = sensitivities(bench, code, 0.9)
-        sources = fast_sources(bench, port, state, frequency)
-        tail_density = tail_gate_noise(bench, state, frequency)
-        fast = CORES * phasenoise.fast_part([source[1:] for source in sources], OFFSET_HZ)
+def estimate(bench, code=(0, 1)):
+    """The whole estimate at one corner: fast part at Vtune 0.9 V, slow part where it is worst."""
+    bench.settle_tank(code, 0.9)
+    port, state, frequency, linearity = sensitivities(bench, code, 0.9)
+    sources = fast_sources(bench, port, state, frequency)
+    tail_density = tail_gate_noise(bench, state, frequency)
+    fast = CORES * phasenoise.fast_part([source[1:] for source in sources], OFFSET_HZ)
 
-        sweep = {vtune: frequency_run(bench, f"sweep_{vtune}", code, vtune, {}) for vtune in SWEEP_V}
-        slopes = [(sweep[high][0] - sweep[low][0]) / (high - low) for low, high in zip(SWEEP_V[:-1], SWEEP_V[1:])]
-        steepest_index = int(np.argmax(np.abs(slopes)))
-        steepest = min(SWEEP_V, key=lambda v: abs(v - (SWEEP_V[steepest_index] + SWEEP_V[steepest_index + 1]) / 2))
-        points = sorted({0.2, 1.6, steepest})
-        results = {}
-        for vtune in points:
-            terms = slow_terms(bench, code, vtune, sweep[vtune], tail_density)
-            slow = phasenoise.slow_part([(k, s) for _, k, s in terms], OFFSET_HZ)
-            results[vtune] = (phasenoise.dbc(fast + slow), terms, slow)
-    except InputError as error:
-        fail(str(error))
+    sweep = {vtune: frequency_run(bench, f"sweep_{vtune}", code, vtune, {}) for vtune in SWEEP_V}
+    slopes = [(sweep[high][0] - sweep[low][0]) / (high - low) for low, high in zip(SWEEP_V[:-1], SWEEP_V[1:])]
+    steepest_index = int(np.argmax(np.abs(slopes)))
+    steepest = min(SWEEP_V, key=lambda v: abs(v - (SWEEP_V[steepest_index] + SWEEP_V[steepest_index + 1]) / 2))
+    points = sorted({0.2, 1.6, steepest})
+    results = {}
+    for vtune in points:
+        terms = slow_terms(bench, code, vtune, sweep[vtune], tail_density)
+        slow = phasenoise.slow_part([(k, s) for _, k, s in terms], OFFSET_HZ)
+        results[vtune] = (phasenoise.dbc(fast + slow), terms, slow)
+    worst = max(value for value, _, _ in results.values())
+    return {"frequency": frequency, "linearity": linearity, "sources": sources, "fast": fast, "sweep": sweep,
+            "slopes": slopes, "steepest_index": steepest_index, "steepest": steepest, "points": points,
+            "results": results, "worst": worst}
 
+
+def report(found):
+    sweep, slopes, steepest_index = found["sweep"], found["slopes"], found["steepest_index"]
     print("estimate: phase noise at 1 MHz from kicked ISF and .noise densities, not a periodic noise analysis")
-    print(f"carrier at code 01, Vtune 0.9 V: {frequency / 1e6:.1f} MHz")
-    print(f"kick linearity, double charge against single: {linearity * 100:.1f}% of the peak sensitivity")
-    for label, sensitivity, white, flicker in sources:
+    print(f"carrier at code 01, Vtune 0.9 V: {found['frequency'] / 1e6:.1f} MHz")
+    print(f"kick linearity, double charge against single: {found['linearity'] * 100:.1f}% of the peak sensitivity")
+    for label, sensitivity, white, flicker in found["sources"]:
         part = CORES * phasenoise.fast_part([(sensitivity, white, flicker)], OFFSET_HZ)
         print(f"  fast {label:14s} {phasenoise.dbc(part):8.1f} dBc/Hz")
-    print(f"  fast total           {phasenoise.dbc(fast):8.1f} dBc/Hz")
+    print(f"  fast total           {phasenoise.dbc(found['fast']):8.1f} dBc/Hz")
     print("tuning sweep at code 01: " + " ".join(f"{v}V {sweep[v][0] / 1e6:.1f}" for v in SWEEP_V))
-    print(f"steepest tuning near {steepest} V, {slopes[steepest_index] / 1e6:.0f} MHz/V")
-    worst = max(value for value, _, _ in results.values())
-    for vtune in points:
-        value, terms, slow = results[vtune]
+    print(f"steepest tuning near {found['steepest']} V, {slopes[steepest_index] / 1e6:.0f} MHz/V")
+    for vtune in found["points"]:
+        value, terms, slow = found["results"][vtune]
         print(f"Vtune {vtune} V: slow {phasenoise.dbc(slow):.1f}, total {value:.1f} dBc/Hz")
         for label, pushing, density in terms[:3]:
             part = phasenoise.slow_part([(pushing, density)], OFFSET_HZ)
@@ -327,7 +329,15 @@ def main():
         print(f"  slow tail devices, four          {phasenoise.dbc(tails):8.1f} dBc/Hz")
         print(f"pn_vtune_dbc = {value:.2f}")
     print(f"kvco_mhz_per_v = {abs(slopes[steepest_index]) / 1e6:.1f}")
-    print(f"pn_1mhz_dbc = {worst:.2f}")
+    print(f"pn_1mhz_dbc = {found['worst']:.2f}")
+
+
+def main():
+    try:
+        found = estimate(Bench())
+    except InputError as error:
+        fail(str(error))
+    report(found)
 
 
 if __name__ == "__main__":

@@ -138,6 +138,56 @@ def test_figure_of_merit():
         plots.fom_db(-122, 2.5e9, 1e6, 0)
 
 
+# MODEL BENCH
+
+def model_log():
+    lines = []
+    for index, code in enumerate(plots.CODES):
+        law = (1.78 + 0.16 * index, 0.98, 0.35, 0.32)
+        lines.append(f"law code {code}: c_min {law[0]:.4f} pF, c_span {law[1]:.4f} pF, v_mid {law[2]:.3f} V, "
+                     f"v_width {law[3]:.3f} V; swing 2.404 +0.213/V Vpp")
+        for vtune in (0.2, 0.48, 0.76, 1.04, 1.32, 1.6):
+            lines.append(f"fit point: code {code} vtune {vtune} ring_mhz {plots.law_mhz(law, vtune):.2f} law_mhz 0")
+        for vtune in (0.27, 0.62, 1.46):
+            lines.append(f"point: code {code} vtune {vtune} ring_mhz {plots.law_mhz(law, vtune):.2f} "
+                         f"model_mhz 0 error_pct +0.010 swing_vpp 2.437")
+    return "\n".join(lines) + "\n"
+
+
+MODEL_LOG = model_log()
+
+
+def test_model_reader_and_law(tmp_path):
+    laws, points = plots.read_model(write(tmp_path, "model.log", MODEL_LOG))
+    assert laws["01"] == (1.94, 0.98, 0.35, 0.32)
+    checked = [row for row in points["01"] if row[2]]
+    assert [row[0] for row in checked] == [0.27, 0.62, 1.46]
+    assert len(points["11"]) == 9
+    # 1.94 + 0.49 pF on 1.92 nH at v_mid is 2330.06 MHz, and the carrier rises with Vtune
+    assert plots.law_mhz(laws["01"], 0.35) == pytest.approx(2330.06, abs=0.05)
+    assert plots.law_mhz(laws["01"], 1.6) > plots.law_mhz(laws["01"], 0.2)
+
+
+def test_model_reader_fails_on_missing_or_garbled(tmp_path):
+    cases = [MODEL_LOG.replace("law code 10:", "law code 1O:"),
+             "\n".join(line for line in MODEL_LOG.splitlines() if "code 11" not in line),
+             MODEL_LOG.replace("vtune 0.27 ring_mhz", "vtune 0.27 ring_mhz x")]
+    for index, text in enumerate(cases):
+        with pytest.raises(InputError):
+            plots.read_model(write(tmp_path, f"model{index}.log", text))
+    with pytest.raises(InputError):
+        plots.read_model(str(tmp_path / "none.log"))
+
+
+def test_enable_reader_takes_a0_less_b3(tmp_path):
+    text = "time v(a0) v(b3)\n" + "".join(f"{t * 1e-9:.3e} {1.0 + t:.3f} {1.0 - t:.3f}\n" for t in range(5))
+    time, port = plots.read_enable(write(tmp_path, "enable.dat", text))
+    assert list(time) == pytest.approx([0, 1, 2, 3, 4])
+    assert list(port) == pytest.approx([0, 2, 4, 6, 8])
+    with pytest.raises(InputError):
+        plots.read_enable(write(tmp_path, "other.dat", text.replace("v(b3)", "v(b0)")))
+
+
 # WHOLE SCRIPT
 
 def run_tree(tmp_path, corners=("tt", "ss_hot")):
@@ -152,9 +202,19 @@ def run_tree(tmp_path, corners=("tt", "ss_hot")):
         detector.mkdir(parents=True)
         (detector / "run.log").write_text("".join(f"point: amp_vpp {a:.2f} det_v {0.27 + 0.17 * a + 0.002 * a * a:.4f}\n"
                                                   for a in np.arange(0.6, 2.01, 0.2)))
-    pnoise = runs / "pnoise" / "tt"
-    pnoise.mkdir(parents=True)
-    (pnoise / "command.log").write_text(BREAKDOWN.format(low=-110.54, high=-110.81, worst=-110.54))
+        pnoise = runs / "pnoise" / corner
+        pnoise.mkdir(parents=True)
+        worst = (-110.54, -110.81) if index == 0 else (-110.81, -110.54)
+        (pnoise / "command.log").write_text(BREAKDOWN.format(low=worst[0], high=worst[1], worst=-110.54))
+        model = runs / "model" / corner
+        model.mkdir(parents=True)
+        (model / "command.log").write_text(MODEL_LOG)
+        startup = runs / "startup" / corner
+        startup.mkdir(parents=True)
+        time = np.arange(0, 100e-9, 10e-12)
+        port = np.sin(2 * np.pi * 2.5e9 * time) * np.clip((time - 5e-9) / 40e-9, 0, 1)
+        rows = "".join(f"{t:.6e} {v / 2:.6e} {-v / 2:.6e}\n" for t, v in zip(time, port))
+        (startup / "enable.dat").write_text("time v(a0) v(b3)\n" + rows)
     return limits, str(runs)
 
 
@@ -171,7 +231,9 @@ def test_script_writes_plots_and_figure_of_merit(tmp_path):
     # 8.4 mA at 1.8 V, -110.54 dBc/Hz at 2235.2 MHz
     assert "ring_power_mw = 15.12" in result.stdout
     assert "fom_db = 165.7" in result.stdout
-    for name in ("tuning.png", "detector.png", "pnoise.png"):
+    # ss_hot is worst at 1.6 V: -110.54 dBc/Hz at 2576.6 MHz on 15.12 mW
+    assert "ss_hot: pn -110.54 dBc/Hz at Vtune 1.6 V, carrier 2576.6 MHz, ring 15.12 mW, FoM 167.0 dB" in result.stdout
+    for name in ("tuning.png", "detector.png", "pnoise.png", "model.png", "startup.png"):
         size = (out / name).stat().st_size
         assert 5000 < size < 60000
 

@@ -23,6 +23,10 @@ module fcount_tb;
   int  failures = 0;
   int  seed = 7;
 
+  realtime gate_open_at = 0.0;
+  realtime gate_close_at = 0.0;
+  int      gate_edges = 0;   // div_clk rising edges while the gate is open
+
   fcount dut (.*);
 
   // CLOCKS
@@ -37,11 +41,17 @@ module fcount_tb;
     end
   end
 
+  // GATED EDGES
+  // An edge on the ref_clk edge that opens the gate is not counted, and one
+  // on the edge that closes it is, as in fcount's own synchroniser.
+  always @(posedge div_clk)
+    if ($realtime > gate_open_at && $realtime <= gate_close_at) gate_edges++;
+
   // CHECKS
   task automatic check(input bit condition, input string what);
     if (!condition) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, what);
+      $display("FAIL at %0.1f ns: %s", $realtime, what);
     end
   endtask
 
@@ -50,11 +60,13 @@ module fcount_tb;
   endfunction
 
   // One measurement: raise start between ref_clk edges, wait for done and
-  // check its latency, the count and the flags.
+  // check its latency, the count and the flags. The gate is open from S0 + 3
+  // to S0 + 3 + W, where S0 is the ref_clk edge after start rises.
   task automatic measure(input int window_value, input int low, input int high,
                          input real expected, input string label,
                          output int measured);
     realtime started;
+    realtime first_edge;
     int      cycles;
     int      budget;
 
@@ -62,10 +74,14 @@ module fcount_tb;
     limit_low = low;
     limit_high = high;
     @(negedge ref_clk);
+    first_edge = $realtime + REF_PERIOD / 2;
     #($urandom(seed) % 9000 / 1000.0);
     start = 1'b1;
     started = $realtime;
     budget = effective_window(window_value) + 8;
+    gate_open_at = first_edge + 3 * REF_PERIOD;
+    gate_close_at = gate_open_at + effective_window(window_value) * REF_PERIOD;
+    gate_edges = 0;
 
     // Flops move just after each edge, so outputs are read 1 ns later.
     cycles = 0;
@@ -89,6 +105,8 @@ module fcount_tb;
     if (expected >= 0)
       check(count >= expected - 1.0 && count <= expected + 1.0,
             $sformatf("%s: count %0d, expected %0.2f", label, count, expected));
+    check(count == gate_edges,
+          $sformatf("%s: count %0d, %0d div_clk edges in the gate", label, count, gate_edges));
     check(too_low == (count < limit_low), $sformatf("%s: too_low %b for count %0d, low %0d", label, too_low, count, limit_low));
     check(too_high == (count > limit_high), $sformatf("%s: too_high %b for count %0d, high %0d", label, too_high, count, limit_high));
     check(pass == (!too_low && !too_high), $sformatf("%s: pass %b", label, pass));
@@ -98,14 +116,19 @@ module fcount_tb;
     repeat (3) @(negedge ref_clk);
   endtask
 
+  // Each half period is rounded to the 1 ps precision (5.3333 ns runs as
+  // 5.334 ns), so the expected count uses the period that actually runs.
   function automatic real expected_count(input int window_value, input real period);
-    return effective_window(window_value) * REF_PERIOD / period;
+    real generated;
+    generated = 2.0 * $rtoi(period * 500.0 + 0.5) / 1000.0;
+    return effective_window(window_value) * REF_PERIOD / generated;
   endfunction
 
   int  measured;
   int  done_rises;
   real frequencies [4] = '{8.0, 6.4, 5.3333, 6.9881};   // div_clk periods, ns
   int  windows [4] = '{8, 37, 128, 1023};
+  real slow_periods [4] = '{12.5, 15.1, 17.3, 19.2};   // ns
 
   always @(posedge done) done_rises++;
 
@@ -127,6 +150,17 @@ module fcount_tb;
     // PRODUCTION WINDOW AT 2.5 GHZ
     div_period = 6.4;
     measure(128, 399, 401, 400.0, "production window", measured);
+
+    // SLOW DIV_CLK
+    // Between 50 and 100 MHz the last counted edge can come more than one
+    // ref_clk cycle after the gate falls, and the sample must wait for it.
+    // Each window lands on a different div_clk phase.
+    foreach (slow_periods[p])
+      foreach (windows[w]) begin
+        div_period = slow_periods[p];
+        measure(windows[w], 0, 16'hffff, expected_count(windows[w], div_period),
+                $sformatf("slow period %0.3f ns window %0d", div_period, windows[w]), measured);
+      end
 
     // CLEAR BETWEEN MEASUREMENTS
     div_period = 5.3333;

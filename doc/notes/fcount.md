@@ -23,14 +23,15 @@ start passes two synchroniser flops and an edge detector. An edge is accepted on
 | S0 + 2 | start accepted, clear asserted, done and flags low, window latched |
 | S0 + 3 | clear released, gate high |
 | S0 + 3 + W | gate low (W = window, or 1 for window 0) |
-| S0 + 6 + W | synchronised Gray count converted and loaded into count |
-| S0 + 7 + W | done high, flags loaded |
+| S0 + 7 + W | synchronised Gray count converted and loaded into count, flags loaded from the same value, done high |
 
 done therefore rises at most W + 8 cycles after start.
 
 clear is a flop output that resets the counter and both gate synchroniser flops asynchronously. It is released on the edge that raises the gate, while the synchronised gate is still low. The counter cannot move at that edge, so its release needs no timing against div_clk. The counter increments while gate_sync, the gate after two div_clk flops, is high. The binary count is kept beside a registered Gray copy, and only the Gray copy crosses into ref_clk, through two flops a bit.
 
-The sample at S0 + 6 + W holds the count as it stood one ref_clk cycle after the gate fell. The last increment lands on the second div_clk edge after the gate falls, so the count is exact when div_clk runs faster than twice ref_clk (100 MHz). The prescaled carrier runs at 125 to 187.5 MHz. A slower div_clk can lose its last one or two edges.
+The sample at S0 + 7 + W holds the count as it stood two ref_clk cycles after the gate fell. The last increment lands on the second div_clk edge after the gate falls, so the count is exact when div_clk runs faster than ref_clk (50 MHz). The prescaled carrier runs at 125 to 187.5 MHz, which leaves a factor of 2.5 at the slow end. A div_clk below 50 MHz can lose its last edge or two.
+
+The flags are compared against the sampled value itself and loaded on the same edge as count and done. The Gray decode and both limit comparisons therefore share one ref_clk cycle, and the longer wait costs no latency.
 
 With limit_low above limit_high every count fails at least one bound, so pass stays low and the flags show which bound failed.
 
@@ -53,9 +54,14 @@ tests/cases/cosim_smoke.sp runs the wrapper with plain ngspice from the project 
 
 ## Logic bench
 
-tests/logic/fcount_tb.sv runs fcount against a behavioural div_clk of set period, and scripts/logic.sh runs it and the reset test under Icarus. Each measurement checks that done falls after start and rises within W + 8 cycles, that count is within one of W x 20 ns / period, and that every flag agrees with the count and limits. The cases are:
+tests/logic/fcount_tb.sv runs fcount against a behavioural div_clk of set period. tests/logic/fcount_model_tb.sv runs the fcount inside belcross_model on the model's own div_clk. scripts/logic.sh runs both benches and the reset test under Icarus, in parallel, and adds the failures of every run into one figure. A run that ends without its figure stops the script with an error, and every error line in a log counts as a failure.
+
+Each measurement checks that done falls after start and rises within W + 8 cycles, that count is within one of W x 20 ns / period, and that every flag agrees with the count and limits. The bench also counts the div_clk rising edges from S0 + 3 to S0 + 3 + W itself, and count must equal that number. This holds exactly in simulation at any div_clk above 50 MHz, and it catches a window one cycle long or short even where one cycle is worth about one count.
+
+The behavioural cases are:
 
 - div_clk periods of 8.0, 6.4, 5.3333 and 6.9881 ns with windows of 8, 37, 128 and 1023
+- slow div_clk periods of 12.5, 15.1, 17.3 and 19.2 ns (80 to 52 MHz) with the same windows
 - the production window at 2.5 GHz (400 counts, limits 399 to 401)
 - a long window followed by a short one at a lower frequency, for the clear
 - div_clk stopped low and stopped high (0 counts and too_low)
@@ -65,14 +71,18 @@ tests/logic/fcount_tb.sv runs fcount against a behavioural div_clk of set period
 - a second start edge during the gate, which must neither restart nor queue
 - rst_n during a measurement, which must clear the outputs at once
 
+The model bench uses the production window throughout. It measures the macro disabled first, which must read 0 and too_low within W + 8 cycles. It then enables the macro at each band code, waits at most 100 cycles for locked, and measures at Vtune 0.2, 0.5, 0.9 and 1.6 V. The expected count is carrier_hz / 16 x 2.56 us, and the limits are placed inside, under and over it in turn. It runs three times, on the plan's tank (1.92 nH) and with the inductance set to 2.61 nH and 1.47 nH. Together the runs reach 1978 to 3020 MHz, and logic.sh fails the bench if they do not span 2000 to 3000 MHz.
+
+The model's +model_params reader selects each name with a case on a string, and under Icarus 13 every name takes the first branch (inductance_h), with a vvp error in the log. The bench therefore leaves +model_params alone and writes the inductance into the model from its own plusarg (`+inductance_h=`).
+
 tests/logic/fcount_reset_tb.sv holds rst_n low with every input unknown, then releases it with random inputs and running clocks, and counts the outputs still unknown 20 cycles later.
 
 | Run | failures | reset_unknowns |
 |---|---|---|
 | logic bench, Icarus 13 | 0 | 0 |
-| logic bench on a copy with the gate closing one cycle early | 37 | |
-| logic bench on a copy with the window loaded one short | 32 | |
-| reset test on a copy without the reset of count | | 1 |
+| with tests/faults/window_counter_short.patch | 217 | 0 |
+| with the earlier sample at S0 + 6 + W | 17 | 0 |
+| on a copy without the reset of count | 2 | 1 |
 
 ## Design failures
 
@@ -80,3 +90,5 @@ tests/logic/fcount_reset_tb.sv holds rst_n low with every input unknown, then re
 - The start synchroniser first reset to ones, so that a start held high through reset would not start a measurement. The smoke test raised start on the first ref_clk edge after reset, the synchroniser never saw it low, and no measurement ran. It now resets to zeros, and a start that is high at reset release starts one measurement.
 - In an ngspice control block, `let x = a > b` redirects the output to a file named b. The smoke test compares with `gt`.
 - The bench first read done on the ref_clk edge, before the flops had moved, and so measured every latency one cycle long. It now reads the outputs 1 ns after the edge.
+- The count was first sampled one ref_clk cycle after the gate fell and loaded a cycle before the flags, so it was exact only above 100 MHz. The slow div_clk case lost the last increment in 11 of its 16 measurements (17 failed checks). The sample now waits one more cycle, and the count and flags are loaded together, so done still rises at S0 + 7 + W.
+- Icarus rounds each half period of the behavioural div_clk to 1 ps, so 5.3333 ns runs as 5.334 ns. A window of 128 at that period read 479 against an expected 480.0 once the cases before it had moved the div_clk phase, and the bench now computes the expected count from the rounded period.
