@@ -3,8 +3,10 @@ Plan review
 
 The plan was reviewed before design started, by reading and hand calculation, and a
 second review of the plan followed later. The first cut and the plan's drawn stage were
-reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). We keep each fault that held for the plan
-below, with the run or test that now covers it. Status is that of the runs named in
+reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). The model and
+controller stage added rows M1 to M4, found while the model bench, the controller's flow and
+their faults were built. We keep each fault that held for the plan below, with the run or
+test that now covers it. Status is that of the runs named in
 ``README.md``; a covering run that has not been built yet is marked *open* and stands
 in ``signoff/pending``.
 
@@ -230,3 +232,39 @@ in ``signoff/pending``.
        merged by layout/merge.py, which keeps every net's junction area; 341 devices
        for the ring.
      - ``tests/test_merge.py``; device counts and bench times in the README; fixed
+   * - M1
+     - The plan's model fault, a varactor bias on the wrong rail, only shifts, splits or
+       flattens the C-V step, and the model is refitted on the faulty ring at every run,
+       so its law followed each such slip within 0.25% (doc/notes/model.md).
+     - planted fault not caught
+     - The fault is the varactors' n-well tied to their channel, whose accumulation
+       branch bends the curve back near the top of Vtune; the bench stops after its
+       check when the law misses its own ring by over 1%.
+     - ``varactor_well_on_channel`` fault, caught by ``model_frequency`` (1.34% at
+       ss_cold); fixed
+   * - M2
+     - The count was loaded one ref_clk cycle after the gate fell, before the last
+       increments of a div_clk under 100 MHz had crossed; 11 of 16 measurements between
+       52 and 80 MHz read one short.
+     - wrong count below 100 MHz
+     - The count is sampled two cycles after the gate falls and loaded with done and the
+       flags at S0 + 7 + window, so done keeps its window + 8 bound and the count is
+       exact above 50 MHz.
+     - ``logic`` bench, slow div_clk case; fixed
+   * - M3
+     - The enable run at code 01, 0.9 V holds a carrier 0.46% above the converged
+       settled start at tt from 110 ns on, because the varactor channels still carry the
+       tank's common-mode step; settle_error is judged at code 11, 0.2 V only.
+     - lock time off the settled carrier
+     - The model's lock time is taken against the enable run's own last carrier, and
+       the bench prints that carrier's offset from the settled point.
+     - ``model`` bench, enable run at every corner; open as a measurement of the
+       settling at the nominal setting
+   * - M4
+     - The model bench reruns the phase-noise estimate at every corner, and its fault
+       reruns the bench, which put CI near 300 core-minutes.
+     - breaks the CI budget
+     - The model's estimate kicks 8 phases instead of 16 (0.3 dB from the pnoise
+       bench's figure at tt), the faulty law stops the bench after its check, and the
+       start-up noise kick steps every 20 ps instead of 10 ps.
+     - bench times in ``README.md``; done

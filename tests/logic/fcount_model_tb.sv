@@ -33,72 +33,24 @@ module fcount_model_tb;
   real carrier_low_hz = 1.0e12;
   real carrier_high_hz = 0.0;
 
-  realtime gate_open_at = 0.0;
-  realtime gate_close_at = 0.0;
-  int      gate_edges = 0;   // div_clk rising edges while the gate is open
-
   belcross_model model (.*);
 
   // CLOCK
   always #(REF_PERIOD / 2) ref_clk = !ref_clk;
 
-  // GATED EDGES
-  always @(posedge div_clk)
-    if ($realtime > gate_open_at && $realtime <= gate_close_at) gate_edges++;
-
-  // CHECKS
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0.1f ns: %s", $realtime, what);
-    end
-  endtask
+  `include "measurement.svh"
 
   // One production-window measurement, timed and checked as in fcount_tb.
   task automatic measure(input int low, input int high, input real expected,
                          input string label);
     realtime started;
-    realtime first_edge;
-    int      cycles;
 
     limit_low = low;
     limit_high = high;
-    @(negedge ref_clk);
-    first_edge = $realtime + REF_PERIOD / 2;
-    #($urandom(seed) % 9000 / 1000.0);
-    start = 1'b1;
-    started = $realtime;
-    gate_open_at = first_edge + 3 * REF_PERIOD;
-    gate_close_at = gate_open_at + WINDOW * REF_PERIOD;
-    gate_edges = 0;
-
-    cycles = 0;
-    while (done && cycles < 4) begin
-      @(posedge ref_clk);
-      #1;
-      cycles++;
-    end
-    check(!done, {label, ": done did not fall after start"});
-
-    while (!done && ($realtime - started) < (WINDOW + 12) * REF_PERIOD) begin
-      @(posedge ref_clk);
-      #1;
-    end
-    check(done, {label, ": done never rose"});
-    check(($realtime - 1 - started) <= (WINDOW + 8) * REF_PERIOD,
-          $sformatf("%s: done %0.1f ns after start", label, $realtime - 1 - started));
-
-    check(count >= expected - 1.0 && count <= expected + 1.0,
-          $sformatf("%s: count %0d, expected %0.2f", label, count, expected));
-    check(count == gate_edges,
-          $sformatf("%s: count %0d, %0d div_clk edges in the gate", label, count, gate_edges));
-    check(too_low == (count < limit_low), $sformatf("%s: too_low %b", label, too_low));
-    check(too_high == (count > limit_high), $sformatf("%s: too_high %b", label, too_high));
-    check(pass == (!too_low && !too_high), $sformatf("%s: pass %b", label, pass));
-
-    @(negedge ref_clk);
-    start = 1'b0;
-    repeat (3) @(negedge ref_clk);
+    raise_start(WINDOW, started);
+    await_done(started, WINDOW + 8, label);
+    check_result(expected, label);
+    release_start();
   endtask
 
   // Enable the macro at one band code and wait for lock.

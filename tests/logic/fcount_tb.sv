@@ -23,10 +23,6 @@ module fcount_tb;
   int  failures = 0;
   int  seed = 7;
 
-  realtime gate_open_at = 0.0;
-  realtime gate_close_at = 0.0;
-  int      gate_edges = 0;   // div_clk rising edges while the gate is open
-
   fcount dut (.*);
 
   // CLOCKS
@@ -41,83 +37,28 @@ module fcount_tb;
     end
   end
 
-  // GATED EDGES
-  // An edge on the ref_clk edge that opens the gate is not counted, and one
-  // on the edge that closes it is, as in fcount's own synchroniser.
-  always @(posedge div_clk)
-    if ($realtime > gate_open_at && $realtime <= gate_close_at) gate_edges++;
-
-  // CHECKS
-  task automatic check(input bit condition, input string what);
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0.1f ns: %s", $realtime, what);
-    end
-  endtask
+  `include "measurement.svh"
 
   function automatic int effective_window(input logic [9:0] value);
     return (value == 0) ? 1 : value;
   endfunction
 
-  // One measurement: raise start between ref_clk edges, wait for done and
-  // check its latency, the count and the flags. The gate is open from S0 + 3
-  // to S0 + 3 + W, where S0 is the ref_clk edge after start rises.
+  // One measurement: wait for done and check its latency, the count and the flags.
   task automatic measure(input int window_value, input int low, input int high,
                          input real expected, input string label,
                          output int measured);
     realtime started;
-    realtime first_edge;
-    int      cycles;
-    int      budget;
 
     window = window_value;
     limit_low = low;
     limit_high = high;
-    @(negedge ref_clk);
-    first_edge = $realtime + REF_PERIOD / 2;
-    #($urandom(seed) % 9000 / 1000.0);
-    start = 1'b1;
-    started = $realtime;
-    budget = effective_window(window_value) + 8;
-    gate_open_at = first_edge + 3 * REF_PERIOD;
-    gate_close_at = gate_open_at + effective_window(window_value) * REF_PERIOD;
-    gate_edges = 0;
-
-    // Flops move just after each edge, so outputs are read 1 ns later.
-    cycles = 0;
-    while (done && cycles < 4) begin
-      @(posedge ref_clk);
-      #1;
-      cycles++;
-    end
-    check(!done, {label, ": done did not fall after start"});
-
-    while (!done && ($realtime - started) < (budget + 4) * REF_PERIOD) begin
-      @(posedge ref_clk);
-      #1;
-    end
-    check(done, {label, ": done never rose"});
-    check(($realtime - 1 - started) <= budget * REF_PERIOD,
-          $sformatf("%s: done %0.1f ns after start, budget %0d cycles",
-                    label, $realtime - 1 - started, budget));
-
+    raise_start(effective_window(window_value), started);
+    await_done(started, effective_window(window_value) + 8, label);
     measured = count;
-    if (expected >= 0)
-      check(count >= expected - 1.0 && count <= expected + 1.0,
-            $sformatf("%s: count %0d, expected %0.2f", label, count, expected));
-    check(count == gate_edges,
-          $sformatf("%s: count %0d, %0d div_clk edges in the gate", label, count, gate_edges));
-    check(too_low == (count < limit_low), $sformatf("%s: too_low %b for count %0d, low %0d", label, too_low, count, limit_low));
-    check(too_high == (count > limit_high), $sformatf("%s: too_high %b for count %0d, high %0d", label, too_high, count, limit_high));
-    check(pass == (!too_low && !too_high), $sformatf("%s: pass %b", label, pass));
-
-    @(negedge ref_clk);
-    start = 1'b0;
-    repeat (3) @(negedge ref_clk);
+    check_result(expected, label);
+    release_start();
   endtask
 
-  // Each half period is rounded to the 1 ps precision (5.3333 ns runs as
-  // 5.334 ns), so the expected count uses the period that actually runs.
   function automatic real expected_count(input int window_value, input real period);
     real generated;
     generated = 2.0 * $rtoi(period * 500.0 + 0.5) / 1000.0;

@@ -23,12 +23,7 @@ Everything runs from the project's root, on one core.
 
 A missing tool, file or report section, a count that does not parse, a crash or a time-out (30 minutes for the flow, 10 for each timing session) exits non-zero without printing any figure. The flow's own `make lvs` is not used, because it fails as installed.
 
-The bench entry for signoff/blocks.toml:
-
-    [[bench]]
-    name = "flow"
-    command = "sh flow/run.sh"
-    no_corners = "the flow times its own slow and fast library corners, with a 5% derate, inside its figures"
+The bench is `flow` in signoff/blocks.toml, a command bench with no_corners, since the flow times its own library corners.
 
 ## Constraints (flow/fcount.sdc)
 
@@ -87,7 +82,7 @@ The worst setup path runs from binary[2] to gray[14] at the slow corner: the inc
 
 ![fcount routed](../img/fcount_routed.png)
 
-doc/img/fcount_routed.png is drawn by flow/plot.py from the routed GDS of the run its title names. Only metal 1 to metal 5 and the cell boundary are shown. To make it from the project's root, after a run: `make -f flow/flow.mk fcount-png`, which reruns flow/run.sh first if the RTL or a flow file is newer than the GDS. The top Makefile can `include flow/flow.mk` instead.
+doc/img/fcount_routed.png is drawn by flow/plot.py from the routed GDS of the run its title names. Only metal 1 to metal 5 and the cell boundary are shown. To make it from the project's root: `make fcount-png` (the top Makefile includes flow/flow.mk), which reruns flow/run.sh first if the RTL or a flow file is newer than the GDS.
 
 ## Design failures
 
@@ -102,4 +97,4 @@ doc/img/fcount_routed.png is drawn by flow/plot.py from the routed GDS of the ru
 
 ## Not run
 
-KLayout's DRC and LVS (Magic and Netgen) were not run on this layout. There was no gate-level simulation of 6_final.v and no equivalence check (EQUIVALENCE_CHECK is 0). The bench has not yet run under `signoff sim signoff/belcross.toml flow`, because its entry is not in signoff/blocks.toml yet. It was run directly, as above. The synchroniser flops carry no placement or MTBF constraint beyond the clock groups.
+KLayout's DRC and LVS (Magic and Netgen) were not run on this layout. There was no gate-level simulation of 6_final.v and no equivalence check (EQUIVALENCE_CHECK is 0). The synchroniser flops carry no placement or MTBF constraint beyond the clock groups.

@@ -44,7 +44,8 @@ The bench runs at every corner:
   start_ns, lock_ns and start_error;
 - the detector bench's deck for the detector line;
 - the phase-noise estimate with the estimator's own functions, at 8 kick phases instead of
-  the pnoise bench's 16, for jitter_c;
+  the pnoise bench's 16, for jitter_c (at tt, -118.18 dBc/Hz against the pnoise bench's
+  -118.47 in the CI run of e599dab; one `signoff sim` run of the model bench);
 - the production window (128 ref_clk cycles) at every code at 0.9 V, printing count_error
   against the model's carrier.
 

@@ -59,3 +59,25 @@ read scores as never settled and fails the row, so the shorter runs can only fai
 One run at ss_cold with two samples (`signoff sim signoff/belcross.toml startup --corner
 ss_cold --samples 2`, drawn leaves extracted) read the same nominal figures as CI (enable 74 ns, seeded 7, 3 and
 3 ns) and took 345 s for the nominal run and 250 s for each sample.
+
+## The noise kick set the time step
+The seeded noise kick changed value every 10 ps, and each change is a breakpoint, so every
+start-up run stepped at 10 ps or less against its 20 ps limit and took about 0.75 s a
+nanosecond of ring. The kick now changes every 20 ps, with its sigma scaled from .noise by
+sqrt(2.5e10) instead of sqrt(5e10), so its density is unchanged and it stays white to
+25 GHz, far past the carrier. One run at each corner below (`signoff sim`, startup,
+--samples 0, drawn leaves extracted; the 10 ps figures are from the CI run of e599dab and
+from the crossing survey):
+
+| Corner | Kick step | startup_ns | settle_error_pct | Nominal run (min) |
+|---|---|---|---|---|
+| tt | 10 ps | 59 | 0.087 | 6.1 |
+| tt | 20 ps | 60 | 0.016 | 2.8 |
+| ss_cold | 10 ps | 81 | 0.026 | |
+| ss_cold | 20 ps | 81 | 0.229 | |
+| ss_cold_lowrc | 10 ps | 79 | 0.736 | |
+| ss_cold_lowrc | 20 ps | 79 | 0.709 | |
+
+The start times are unchanged. The settling figure moves by up to 0.2 points with the
+kick's realisation, since it depends on how far the ring has grown when the enable pulse
+ends, so we read it as good to about 0.2% and keep the 0.5% row as it is.
