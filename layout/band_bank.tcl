@@ -4,7 +4,7 @@ box 0um 0um 1um 1um
 set perum [lindex [box values] 2]
 
 # Base MIM side in um, one unit across the port.
-set base_side 18.5
+set base_side 18.0
 
 # The n half is drawn at x > 0 and the p half is its mirror image about x = 0.
 # Every coordinate below is in the n half's frame, and side flips it. The
@@ -122,11 +122,11 @@ proc inverter {name x y gate} {
 # PLACEMENT
 set inv_y 9.0
 set res0_y 14.0;  set cap0_y 25.5;  set sw0_y 28.0
-set res1_y 44.0;  set cap1_y 44.0;  set sw1_y 50.0
-set base_y 80.0
+set res1_y 44.0;  set cap1_y 44.0;  set sw1_y 48.0
+set base_y 82.0
 
-bit_switch xsw0 $sw0_y 16
-bit_switch xsw1 $sw1_y 32
+bit_switch xsw0 $sw0_y 32
+bit_switch xsw1 $sw1_y 64
 inverter inv0 -16.0 $inv_y band0
 inverter inv1 11.29 $inv_y band1
 

@@ -16,6 +16,8 @@ set mim_side 27.2
 set rg_strips 8          ;# 0p35 strips in series, even
 set rg_l 5.4
 set rs_l 5.2
+set sw_l 0.35             ;# bypass switch, pfet_01v8_lvt
+set sw_pitch 0.64         ;# its source/drain strip pitch at that length
 
 # HELPERS
 proc um {v} {format %.3fum [expr {round($v * 200.0) / 200.0}]}
@@ -252,7 +254,7 @@ foreach {side tag} {1 p -1 n} {
     set qx [expr {$side * $riser_x}]
     place xrs_$tag sky130_fd_pr__res_high_po_0p69 [list l $rs_l guard 1 viagl 100 viagr 100] $rx $y_res
     lassign [place xrg_$tag sky130_fd_pr__res_high_po_0p35 [list l $rg_l nx $rg_strips guard 1 viagl 100 viagr 100] $gx $y_res] rg_hw
-    lassign [place xsg_$tag sky130_fd_pr__pfet_01v8 {w 5 l 0.15 nf 4 guard 1 viagl 100 viagr 100} $sx $y_sw] sw_hw
+    lassign [place xsg_$tag sky130_fd_pr__pfet_01v8_lvt [list w 5 l $sw_l nf 4 guard 1 viagl 100 viagr 100] $sx $y_sw] sw_hw
 
     # xrg strips in series, gate_p end inside, vgn end outside
     set rg_pad0 [expr {$y_res + $rg_l / 2.0 - 0.055}]
@@ -284,16 +286,17 @@ foreach {side tag} {1 p -1 n} {
     set d_bus0 [expr {$y_sw + 0.3}]
     set d_bus1 [expr {$y_sw + 2.4}]
     rect metal2 [expr {$sx - $side * ($sw_ring + 0.15)}] $s_bus0 [expr {$rg_out + $side * 0.25}] $s_bus1
-    rect metal2 [expr {$sx - $side * 2.55}] $d_bus0 [expr {$sx + $side * 0.61}] $d_bus1
+    rect metal2 [expr {$sx - $side * 2.55}] $d_bus0 [expr {$sx + $side * ($sw_pitch + 0.13)}] $d_bus1
     for {set k 0} {$k <= 4} {incr k} {
-        set x [expr {$sx + ($k - 2) * 0.48}]
+        set x [expr {$sx + ($k - 2) * $sw_pitch}]
         if {$k % 2} {strip_via $x $d_bus0 $d_bus1} else {strip_via $x $s_bus0 $s_bus1}
     }
     foreach x [list [expr {$sx - $sw_ring}] [expr {$sx + $sw_ring}]] {
         strip_via $x $s_bus0 $s_bus1
     }
     foreach dir {1 -1} {
-        rect metal1 [expr {$sx - 0.865}] [expr {$y_sw + $dir * 2.705}] [expr {$sx + 0.865}] [expr {$y_sw + $dir * 2.935}]
+        set bar [expr {1.5 * $sw_pitch + 0.155}]
+        rect metal1 [expr {$sx - $bar}] [expr {$y_sw + $dir * 2.705}] [expr {$sx + $bar}] [expr {$y_sw + $dir * 2.935}]
         stack13 $sx [expr {$y_sw + $dir * 2.82}]
     }
     rect metal3 [expr {$sx - 0.2}] [expr {$y_sw - 3.04}] [expr {$sx + 0.2}] [expr {$bus_pulse + 0.5}]

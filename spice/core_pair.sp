@@ -40,11 +40,13 @@ xrg_n8 rg_n7 vgn vss sky130_fd_pr__res_high_po_0p35 l=5.4
 * switch stays linear and never forward biases its drain, and the gates settle
 * at the same mean that the bias resistors hold once the switch opens. The
 * switches sit in their own n-well on vgn, because with the well on vdd the
-* body effect leaves a pfet at 1.1 V with no overdrive.
+* body effect leaves a pfet at 1.1 V with no overdrive. They are low-threshold
+* pfets: at ss and -40 C a plain pfet passes 1.0 V at about 0.5 uA/um, and the
+* gates then could not follow vgn within the shortest pulse.
 xrs_p gate_p bypass_p vss sky130_fd_pr__res_high_po_0p69 l=5.2 ; about 3 kohm
 xrs_n gate_n bypass_n vss sky130_fd_pr__res_high_po_0p69 l=5.2
-xsg_p bypass_p pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=1.0 as=1.0 pd=6.65 ps=6.65
-xsg_n bypass_n pulse_b vgn vgn sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 m=4 mult=4 ad=1.0 as=1.0 pd=6.65 ps=6.65
+xsg_p bypass_p pulse_b vgn vgn sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=4 mult=4 ad=0.91 as=0.91 pd=6.61 ps=6.61 ; the lvt minimum length
+xsg_n bypass_n pulse_b vgn vgn sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 m=4 mult=4 ad=0.91 as=0.91 pd=6.61 ps=6.61
 
 * TAIL
 * The mirror diode's w=2 l=1 unit, 210 copies for 2.1 mA. The unit's area

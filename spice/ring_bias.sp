@@ -9,7 +9,7 @@ xinv_on_p en_on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=
 * PULSE TIMER
 * The timing node charges through the resistor from en_on and is emptied by
 * a strong reset while en is low, so even a short low on en rearms a full pulse.
-xrt en_on timer vss sky130_fd_pr__res_high_po w=0.35 l=125 ; about 125 kohm with 1 pF, pulse near 90 ns
+xrt en_on timer vss sky130_fd_pr__res_high_po w=0.35 l=140 ; about 140 kohm with 1 pF, pulse near 100 ns at tt
 xct timer vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmreset timer en_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -30,8 +30,8 @@ xnor2_na pulse_bb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 a
 xnor2_nb pulse_bb pulse_raw vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_bn_n pulse_bn pulse_bb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_bn_p pulse_bn pulse_bb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinv_e_n early_b pulse_bn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the precharge pass switches
-xinv_e_p early_b pulse_bn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xinv_e_n early_b pulse_bn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; drives the precharge pass switches, about 110 um2 of gate
+xinv_e_p early_b pulse_bn vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xinv_d3_n pulse_bd early_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv_d3_p pulse_bd early_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_b_n pulse_b pulse_bd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the sixteen bypass gates in the ring
@@ -122,13 +122,17 @@ xmnt rt rt vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=200 mult=200 ad=0.58 a
 xmst rt pulse_bn vtail vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * GATE LINE PRECHARGE
-* Ten replicas at ten times the standing current. The pass switch sits in an
-* n-well on vgn like the bypass switches in the cores.
-xmpg1 g1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 400 uA
-xmng1 g1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; repeated, since the model's threshold shift follows total width
-xrg1 s1 foot1 vss sky130_fd_pr__res_high_po w=10 l=22.7 ; a tenth of the standing resistor, less the foot switch
-xmfoot1 foot1 pulse vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmsg g1 early_b vgn vgn sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Forty replicas at forty times the standing current. The replica only
+* sources through its pfets, and the tank's fall when the tails start drags
+* the eight gates down through their MIMs at up to 0.5 mA. At ten times the
+* line fell to 0.93 V and left the tails in triode, so the ring could not grow
+* under a short pulse (ss transistors, -40 C, low-R passives). The pass switch
+* sits in an n-well on vgn like the bypass switches in the cores.
+xmpg1 g1 pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 m=80 mult=80 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 1.6 mA
+xmng1 g1 g1 s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 m=40 mult=40 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; repeated, since the model's threshold shift follows total width
+xrg1 s1 foot1 vss sky130_fd_pr__res_high_po w=40 l=22.7 ; a fortieth of the standing resistor, less the foot switch
+xmfoot1 foot1 pulse vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86 ; scaled with the replica, about 5 ohm
+xmsg g1 early_b vgn vgn sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2 ; low threshold, since a plain pfet passes 1.0 V at 0.5 uA/um at ss_cold
 
 * CHANNEL LINE PRECHARGE
 * The divider repeated two hundred times, because the line and the eight

@@ -85,6 +85,10 @@ open, and the channels take that step behind their 246 kohm resistors: their mea
 | before | | 0.712 | 0.735 | 0.597 | | |
 | 1 | pulse timer 125 to 145 kohm, channel-line filter 500 to 100 kohm | 0.188 | 1.441 | 0.228 | 0.026 | 0.087 |
 | 2 | timer back to 125 kohm, filter kept at 100 kohm | 0.249 | 0.736 | 0.211 | | |
+| 3 | gate-line precharge 10 to 40 times, its pass switch a w=200 lvt pfet (scratch deck below) | | 0.731 | | | |
+| 4 | as 3, with lvt bypass switches in core_pair and the early_b driver doubled | 0.259 | 0.466 | 0.151 | 0.046 | 0.043 |
+| 4, 20 ps kick | attempt 4 under the start-up bench's 20 ps noise kick (doc/notes/startup.md), with the band switches doubled | | 0.651 | | | |
+| 5 | as 4, pulse timer 125 to 140 kohm (20 ps kick) | | 0.526 | 0.127 | | |
 
 (settle_error_pct, %, startup bench, one `signoff sim` run each on copies of the
 configuration, schematic blocks with the drawn leaves extracted, no mismatch samples.)
@@ -93,13 +97,98 @@ The longer pulse let the ring start even later at ss_cold_lowrc and made it wors
 it was taken back; the 100 kohm filter stays (spice/ring_bias.sp). A scratch study then
 raised the bypass resistors in the extracted core and varactor netlists by half, alone
 and together: the swing still collapsed at 50 ns and grew only after the pulse in every
-case, so the bypass loading is not what stops the start. The next attempt is the gate
-line's precharge at ss_cold with low-R passives. settle_error_low_rc is listed in
-signoff/pending with 0.736%.
+case, so the bypass loading is not what stops the start.
 
 The 100 kohm filter adds the resistor's own noise to vch: about 0.65 nV/rtHz at 1 MHz
 on the 100 pF line, against about 0.3 nV/rtHz before (hand estimate). The CI run's
 phase-noise figures include it.
+
+Attempts 3 and 4 follow the gate line at ss_cold_lowrc in enable runs with the bias
+nodes saved. These scratch runs used a copy of benches/startup.sp that saves more nodes
+and leaves the seeded runs out, through `signoff sim` on a scratch configuration that
+includes benches/long.toml (schematic blocks with the drawn leaves extracted, no
+mismatch samples). The copy read 0.736% on the design of attempt 2.
+
+The gate line falls because its replica only sources current, 400 uA at ten times,
+while the tank's fall at the tails' start drags the eight gates down through their MIMs
+at up to about 0.5 mA. Once vgn is near 1.0 V, a plain pfet switch with its source
+there hardly conducts at ss and -40 C. That holds for the line's pass switch in
+ring_bias and for the gate bypass switches in the cores. In operating points of one
+switch with 0.1 V across it (ss, -40 C, a scratch deck outside the project benches):
+
+| Source voltage (V) | pfet_01v8, w=5 l=0.15, 4 fingers (uA) | pfet_01v8_lvt, w=5 l=0.35, 4 fingers (uA) |
+|---|---|---|
+| 0.9 | 1.4 | 93 |
+| 1.0 | 11 | 139 |
+| 1.1 | 51 | 189 |
+
+- Attempt 3 changed ring_bias alone. The gate replica runs at forty times (1.6 mA),
+  first through a w=80 plain pass switch (0.689% in the scratch run), then through a
+  w=200 lvt pass switch (0.731%, the row above). vgn now held 1.03 V from 50 to 60 ns
+  after en, against 0.92 V before, but the gates sat 0.18 V under it, the tail nodes
+  stayed near 0.07 V with the tails in triode, and the swing again grew only as the
+  pulse ended.
+- Attempt 4 keeps attempt 3 and makes the eight gate bypass switches lvt pfets (w=5
+  l=0.35, four fingers) in spice/core_pair.sp and layout/core_pair.tcl. It also doubles
+  the early_b driver, which now drives the larger pass switch. The gates come within
+  0.1 V of vgn by 50 ns after en, and the ring grows from about 52 ns, just before the
+  pulse ends at 62 ns. The scratch run read 0.462% with the switch written into a copy of the
+  extracted netlist. The row above is from the drawn leaf (`make layout`), through the
+  full startup bench, `signoff sim benches/long.toml startup --corner NAME --samples 0`
+  at each corner.
+
+What is left at ss_cold_lowrc is the end of the pulse, which comes while the swing is
+still growing (attempt 4, scratch run). At 150 ns vgn sits 0.12 V above its settled
+value, because the tank's mean rises with the swing as the bypass opens. vtail is 11 mV
+low, because its replica is still charging the line when the pulse ends, and the swing
+is 1.89 Vpp against 2.17 Vpp in the reference. These terms pull partly against each
+other, so 0.466% holds by little. The pulse itself is the lever left, and the RC timer
+spreads widely. A scratch deck of ring_bias and tail_mirror alone (design of attempt 3)
+gave these pulse lengths after en:
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot_lv | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc |
+|---|---|---|---|---|---|---|---|---|---|
+| Pulse (ns) | 89 | 101 | 120 | 64 | 78 | 62 | 72 | 107 | 127 |
+
+A longer timer would therefore end the pulse close to 150 ns at ff_hot_highrc, where it
+is longest.
+
+Attempt 4 on the rows it can move (one `signoff sim` run each, schematic blocks with the
+drawn leaves extracted, no mismatch samples):
+
+| Bench: figure | Corner | Attempt 4 | Before |
+|---|---|---|---|
+| startup: settle_error_pct | ss_cold_lowrc | 0.466 | 0.736 |
+| startup: settle_error_pct | ss_cold | 0.046 | 0.026 |
+| startup: settle_error_pct | tt | 0.043 | 0.087 |
+| startup: settle_error_pct | ff_hot_lv | 0.259 | 0.249 |
+| startup: settle_error_pct | ff_hot_highrc | 0.151 | 0.211 |
+| startup: startup_ns | ss_cold_lowrc, ss_cold, tt, ff_hot_lv, ff_hot_highrc | 64, 84, 60, 53, 49 | 81 worst |
+| reenable: reenable_ns | tt, ss_cold | 50, 64 | |
+| curves: ring_idd_ma | tt | 8.527 | 8.528 |
+| pnoise: pn_1mhz_dbc (estimate) | ss_cold | -116.93 | -116.9 |
+
+The Before column is the design of attempt 2, from the figures above (ss_cold and tt from
+attempt 1's runs) and the README. The
+startup runs include the three seeded runs, and every one read neighbour phases of
+180.06 to 180.09 degrees. The standing bias circuit did not change (the new switches
+are off once the pulse ends), so the tuning, modes and headroom benches were not run
+again.
+
+Attempt 4 was made on the bench with the 10 ps noise kick. Under the 20 ps kick that CI
+now runs, with the band switches of the gain fix below, the same design read 0.651% at
+ss_cold_lowrc, so the 0.466% was one realisation of a figure that moves by about 0.2
+points with the kick. Attempt 5 lengthens the pulse by 12% (timer 140 kohm), now that
+the ring grows before the pulse ends there: 0.526% at ss_cold_lowrc, and 0.127% with a
+45 ns start at ff_hot_highrc, where the pulse is longest (about 142 ns). A longer timer
+would end the pulse past the 150 ns check at ff_hot_highrc, so the RC timer has no room
+left. The lever that remains is a timer that tracks the bias lines' start-up instead of
+R x C, which would change the architecture and was not tried. settle_error_low_rc stays
+in signoff/pending with attempt 5's figure. The same two changes also lower the settling
+error at the nominal setting (code 01, Vtune 0.9 V) at ss_cold from 0.554% to 0.459%
+(attempt 4, 20 ps kick, a copy of the startup bench with the enable and reference runs
+moved to that setting, seeded runs left out), which settle_error, judged at code 11 and
+0.2 V, does not cover.
 
 ## Desired-mode gain at fast, hot, high-R, high-C
 
@@ -117,12 +206,77 @@ of the mode table at that crossing, on edited copies of the extracted netlists:
 | tails 5% stronger (220 units) | 2.477 | ring current about 8.93 mA, over the 8.8 mA budget |
 | both pairs 20% wider | 2.434 | code 00 top 51 MHz lower |
 
-No one change reaches 2.5 within the current budget; wider bank switches with a few
-more tail units would, with the band plan and core_pair redrawn. No design attempt has
-been made yet (the table above is a sensitivity study on copies, not a change to the
-design). Not mended yet:
-desired_gain at ff_hot_highrc is listed in signoff/pending with 2.40 (2.39 before the
-channel-line change).
+No one change reaches 2.5 within the current budget. The table above is a sensitivity
+study on copies, not a change to the design.
+
+The slabs' fixed series resistance sets most of the need at code 11 and Vtune 0.2 V
+(about 7.2 of the 7.92 mS by hand, 2.1 ohm against 1.92 nH at 2.0 GHz), and the band
+switches, both closed there, are the largest part of the rest. Wider switches cost no
+current, and their off-state junctions add capacitance only at the clear bits. We
+therefore doubled both switches and took the added capacitance back from the base MIM,
+sized so that code 01 stays where it was. No tail units were added, since the
+ring_current row leaves room for only about six more in each core.
+
+Attempt 1: xsw0 w=80 to 160 (32 fingers) and xsw1 w=160 to 320 (64 fingers), base MIM
+18.5 to 18 um (0.70 to 0.66 pF), in spice/band_bank.sp and layout/band_bank.tcl. The
+switches stay on the axis, xsw1 moves down 2 um and the base MIM up 2 um, and the cell
+grows from 98.4 to 99.9 um tall. `signoff run signoff/ring.toml` ends in SIGNOFF PASS
+(DRC, LVS, extraction, ring_alone and the gate-wire fault).
+
+Each figure below is one `signoff sim` run (modes through benches/long.toml, the others
+through signoff/belcross.toml, `--samples 0`), schematic blocks with the four drawn
+leaves extracted. "Before" is the committed design, run the same way in this work, except
+where a CI run is named.
+
+| Bench: figure | Corner | Before | Attempt 1 |
+|---|---|---|---|
+| modes: ad_min (at least 2.5) | ff_hot_highrc | **2.402** | 2.528 |
+| modes: ad_min | tt | 2.960 | 3.083 |
+| modes: ad_min | ss_cold | 3.319 | 3.463 |
+| modes: ad_min | ss_hot | 2.538 | 2.680 |
+| modes: ad_min | ff_cold | 3.697 | 3.802 |
+| modes: mode_margin (at least 0) | ff_hot_highrc | 0.309 | 0.316 |
+| modes: mode_margin | tt | 0.309 | 0.349 |
+| modes: mode_margin | ss_cold | 0.266 | 0.312 |
+| modes: mode_margin | ss_hot | 0.278 | 0.275 |
+| modes: mode_margin | ff_cold | 0.474 | 0.479 |
+| tuning: cover_mhz (at least 0) | ss_hot | 65.79 | 49.62 |
+| tuning: cover_mhz | ff_cold | 100.41 | 104.32 |
+| tuning: cover_mhz | ss_cold | 84.73 | 67.66 |
+| tuning: lowest code tuning (at least 11%) | ss_cold | 11.69 | 11.55 |
+| tuning: lowest code tuning | ss_hot | 12.48 | 12.48 |
+| tuning: lowest code tuning | ff_cold | 13.68 | 13.57 |
+| tuning: lowest swing (at least 1.0 Vpp) | ss_hot | 1.730 | 1.828 |
+| tuning: code 01 at Vtune 0.2 and 1.6 V (MHz) | tt | 2267.5, 2595.6 | 2265.5, 2590.1 |
+| curves: ring_idd_ma (at most 8.8) | tt | 8.53 (CI run of e599dab) | 8.520 |
+| headroom: tail_margin_mv (at least 50) | ss_cold | 299.2 | 298.7 |
+| startup: startup_ns (at most 150) | ss_cold | 81 (CI run of e599dab) | 80 |
+| startup: settle_error_pct (at most 0.5) | ss_cold | | 0.103 |
+| pnoise: pn_1mhz_dbc (estimate) | tt | -118.47 (CI run of e599dab) | -119.09 |
+
+At ff_hot_highrc the lowest gain is still at code 11 and Vtune 0.2 V, now at 2019 MHz,
+where the need falls from 7.92 to 7.52 mS. The row is met by 1.1%, and the project's own
+lowest gain at the four corners (ss_hot) rises from 2.538 to 2.680. The startup run at
+ss_cold also read 180.07 degrees between neighbours and a dc offset of 1e-5 V. The planted
+fault with the corner star left out still breaks the mode rule (mode_margin -1.290 at
+ff_cold, modes bench). The phase-noise figure at tt is from one run and is compared with
+the limits only, not read as an improvement.
+
+The cost is at code 00. The off-state junctions of the wider switches lower its top by
+16 to 17 MHz at the slow corners, so the best code spans the band with 49.6 MHz to spare
+at ss_hot instead of 65.8 MHz, and code 11 tunes 11.55% at ss_cold instead of 11.69%.
+A smaller base MIM would restore code 00 but raise code 01 by nearly as much: in scratch
+runs of the mode table at ff_hot_highrc (copies of the extracted netlists with the
+switches doubled), the base at 17.5 um instead of 18 um raised the code 00 top by 29 MHz
+and code 01 at Vtune 1.6 V by 25 MHz. Half of that step would take the tt carrier from
+about 2500 to about 2513 MHz and leave it 37 MHz from its limit, less than the 49.6 MHz
+that coverage keeps now, so we kept code 01 in place.
+
+The code 01 points of the tuning bench at tt moved 2 to 5 MHz down, so the carrier should
+stay near its CI figure of 2504.5 MHz, but the system bench was not run. Nor were the
+reenable, detector and prescaler benches, the startup rows' mismatch samples, or the
+other crossings. signoff/crossings.toml's desired_gain row reads 2.528 at ff_hot_highrc
+(`signoff sim signoff/crossings.toml modes`), and the row is off signoff/pending.
 
 ## After the changes
 

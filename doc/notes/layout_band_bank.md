@@ -1,6 +1,6 @@
 # band_bank layout
 
-band_bank holds the base MIM across the tank, the two switched bits with their plate bias resistors, and the two inverters that drive the bias. It is drawn by layout/band_bank.tcl, which places the kit's generators and wires them in Magic. The cell is 50.0 x 98.4 um (4,920 um2) with the base MIM at 18.5 um. The bit MIMs, bias resistors and their wiring on the p side are the mirror image of the n side about x = 0, and the switches sit on the axis.
+band_bank holds the base MIM across the tank, the two switched bits with their plate bias resistors, and the two inverters that drive the bias. It is drawn by layout/band_bank.tcl, which places the kit's generators and wires them in Magic. The cell is 50.0 x 99.9 um (4,995 um2) with the base MIM at 18 um. The bit MIMs, bias resistors and their wiring on the p side are the mirror image of the n side about x = 0, and the switches sit on the axis.
 
 | Port | Order | Layer | Description |
 |---|---|---|---|
@@ -15,7 +15,7 @@ x0_p and x0_n (probed by the benches) and x1_p, x1_n, bit0_b, bit1_b carry plain
 
 ## Placement
 
-- The switches are nfet generators (w=5 l=0.15, nf=16 and nf=32) turned by 90 degrees and centred on the axis, so their strips run across it. xsw0 sits under xsw1.
+- The switches are nfet generators (w=5 l=0.15, nf=32 and nf=64) turned by 90 degrees and centred on the axis, so their strips run across it. xsw0 sits under xsw1.
 - Beside each switch, outwards: a metal2 spine, the 20 kohm bias resistor (res_high_po_0p35, l=20) and the bit MIM, one 14 um unit for bit 0 and a generator column of two units for bit 1.
 - The base MIM is one 23 um unit on top, centred on the axis. Its side is the Tcl variable `base_side`, and the tabs that reach the rails fit sides up to about 34 um.
 - The inverters sit at the bottom, inv0 under the p side and inv1 under the n side, above the four metal1 buses.
@@ -40,7 +40,7 @@ All checks were run from the project root on a private configuration copied from
 | LVS | same | 17 devices and 6 ports match |
 | PEX | same | 368 fF of wiring capacitance |
 
-The merged netlist (build/layout/band_bank.spice) has the schematic's ports in order and 17 devices: two switches (m=16 and m=32), four inverter transistors, four bias resistors and seven MIM units.
+The merged netlist (build/layout/band_bank.spice) has the schematic's ports in order and 17 devices: two switches (m=32 and m=64), four inverter transistors, four bias resistors and seven MIM units.
 
 Extraction adds on each port:
 
@@ -70,3 +70,4 @@ Later changes:
 
 - The base MIM went from 23 to 18.5 um (1.07 to 0.70 pF) once the extracted capacitance of all four leaves was known (doc/notes/layout.md). Its via4 rows are clipped to the metal5 rails, which a smaller base would otherwise leave them past (m5.3).
 - The switches are written finger by finger (16 and 32 fingers of w=5 with m and mult), as drawn and extracted. The figures above were read before both changes.
+- Both switches were doubled (nf=32 and nf=64) for the desired mode's gain at the fast, hot crossing, and the base MIM went from 18.5 to 18 um to take back their off-state capacitance (doc/notes/crossings.md). xsw1 moved down from y=50 to y=48 and the base MIM up from y=80 to y=82. `signoff run signoff/ring.toml` passes DRC and LVS on the redrawn cell. The extraction table above was not read again.

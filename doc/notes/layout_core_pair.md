@@ -23,7 +23,7 @@ The sizes that may still change (nfet pair w, l and fingers, tail unit w, l, cou
 - The nfet pair is one row below (w=4 l=0.15, nf=66) with the same unit pattern. Its dummies share diffusion with the pair's sources, so they are tied to tail rather than vss.
 - The two coupling MIMs (27.2 um, one generator each) sit below the rows with a 4.2 um gap on the axis. The left one is flipped, so both bottom-plate metal4 strips are on the outer edges.
 - The tail is five rows of one nfet generator each (w=2 l=1, nf=44, which is 42 units and a vss dummy at each end) under the MIMs. They are wired in metal1 and metal2 only, because the MIM bottom plates are metal3.
-- Beside the nfet row on each side: xrs (one 0p69 strip), xrg (eight 0p35 strips) and, above them next to the pfet rows, the bypass switch (w=5 nf=4) in its own n-well whose guard ring is on vgn. That well is 3.4 um clear of the pfet well.
+- Beside the nfet row on each side: xrs (one 0p69 strip), xrg (eight 0p35 strips) and, above them next to the pfet rows, the bypass switch (pfet_01v8_lvt, w=5 l=0.35 nf=4) in its own n-well whose guard ring is on vgn, apart from the pfet well.
 
 ## Wiring
 
@@ -79,3 +79,5 @@ Capacitance that the merged netlist adds, summed over the C lines touching each 
 No transistor or MIM size and no connection changed.
 
 After the varactor's schematic was found to simulate ten times its drawn loss in the w=680 nf=136 form (doc/notes/layout.md), the pairs and the bypass switches were rewritten finger by finger as well (64 fingers of w=5, 32 of w=4, 4 of w=5, each with m and mult), with the per-finger junction areas of the merged extraction. LVS and the extracted view still match.
+
+The bypass switches are now low-threshold pfets of l=0.35, the lvt minimum, since a plain pfet passed too little current from vgn at ss and -40 C (doc/notes/crossings.md). The switch grew by 0.64 um in x, so its strip pitch (`sw_pitch`), drain bus and gate bars follow the new length, and the cell outline is unchanged. `signoff run signoff/ring.toml` passed DRC, LVS, extraction and its ring row after the change.

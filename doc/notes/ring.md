@@ -25,15 +25,17 @@ Inside ring the probe nets are m0 to m3 (slab mid-points), tail0 to tail3 (core 
 
 **varactor_pair.** Each side is an inversion-mode pfet (136 fingers of w=5 l=0.35), gate on vtune and well on vdd, with source and drain coupled to the tank node by 9 pF and biased from vch through 246 kohm. A low vtune inverts the channel and lowers the frequency, so the tuning slope is positive.
 
-**band_bank.** A fixed 0.70 pF MIM across the port sets the bulk of the tank capacitance (1.07 pF before the leaves were drawn, see DR19 below). Bit 0 switches one 0.40 pF MIM per side and bit 1 two, through an nfet across the two switched plates (w=80 and w=160). A clear bit pulls both plates to vdd through 20 kohm, so the switch stays off and its junctions stay reverse biased over the whole swing.
+**band_bank.** A fixed 0.66 pF MIM across the port sets the bulk of the tank capacitance (1.07 pF before the leaves were drawn, see DR19 below, and 0.70 pF until the switches were doubled for the fast, hot crossing). Bit 0 switches one 0.40 pF MIM per side and bit 1 two, through an nfet across the two switched plates (w=160 and w=320). A clear bit pulls both plates to vdd through 20 kohm, so the switch stays off and its junctions stay reverse biased over the whole swing.
 
 **mode_damper and corner_star.** 25 ohm and 5 pF from each mid-point to vss, and 50 ohm from each slab end to its star line. The star is a third of the plan's 150 ohm because the cores, once wide enough for the desired gain, left the alternate mode undamped at 150 ohm (tt) and at 75 ohm (ss_cold). In the desired mode every star line carries no current, so only mismatch makes the star cost anything.
 
-**tail_mirror and ring_bias.** The mirror diode is 20 units of w=2 l=1 on iref, drawn with its disable switch and the tail line's filter (477 kohm in five 0.35 um strips, sixteen 29 um MIMs, 27 pF) in tail_mirror, a leaf of its own beside ring_bias. vbn is the diode node behind 60 ohm in ring_bias, and every sink on it in the other blocks is the same unit repeated. The tail line (vtail) is the diode's voltage through the filter. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. The gate line is filtered by 500 kohm and the channel line by 100 kohm (500 kohm until the crossings, doc/notes/crossings.md). A timer of 125 kohm and 1 pF, emptied while en is low, gives a run of about 88 ns after en. During the run:
+**tail_mirror and ring_bias.** The mirror diode is 20 units of w=2 l=1 on iref, drawn with its disable switch and the tail line's filter (477 kohm in five 0.35 um strips, sixteen 29 um MIMs, 27 pF) in tail_mirror, a leaf of its own beside ring_bias. vbn is the diode node behind 60 ohm in ring_bias, and every sink on it in the other blocks is the same unit repeated. The tail line (vtail) is the diode's voltage through the filter. The nfet gate line (vgn) comes from a one-finger replica of the core nfet on a 7.9 kohm resistor, which holds the tail about 0.3 V above vss over corners. The varactor channel line (vch) is a divider between vdd and a low-density replica of the varactor pfet. The gate line is filtered by 500 kohm and the channel line by 100 kohm (500 kohm until the crossings, doc/notes/crossings.md). A timer of 140 kohm and 1 pF, emptied while en is low, gives a run of about 100 ns after en at tt. During the run:
 
 - a follower lifts the diode node to within about 0.15 V of its value, since iref alone needs about 15 ns to charge the 3 pF of gate load that the other blocks put on vbn;
-- replicas at ten times (tail and gate lines) and fifty times (channel line) the standing current drive each line through a pass switch;
+- replicas at ten times (tail line), forty times (gate line) and two hundred times (channel line) the standing current drive each line through a pass switch;
 - every coupled node is tied to its line through a resistor and a switch (3 kohm for the eight nfet gates, 1.6 kohm for the eight varactor channels).
+
+The gate line's pass switch and the eight gate bypass switches are low-threshold pfets (pfet_01v8_lvt), because a plain pfet with its source near 1.0 V hardly conducts at ss and -40 C (doc/notes/crossings.md).
 
 While en is low pulse_b is low too, so the gate and channel lines, the coupled nodes and the tank all rest near vdd, and the charge on the coupling MIMs is close to its final value before enable.
 
@@ -118,10 +120,10 @@ Figures in this section come from enable runs at tt outside the project benches,
 
 ## Open points
 
-- The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 88 ns, three times the plan's 30 ns, to cover the growth from a small kick.
+- The coupled gates and channels still settle for microseconds after the start-up run if the amplitude is still growing when it ends. The run is about 100 ns at tt, more than three times the plan's 30 ns, to cover the growth from a small kick.
 - The gate line during the run is about 35 mV below its standing value, because the short precharge pfets see a different Vds from their reference. The line recovers through its 500 kohm filter.
 - The precharge costs about 4 mA for the length of the run.
-- At the slow, cold crossing with low-R, low-C passives the ring grows only after the enable pulse, and the carrier 150 ns after enable is 0.74% low; the desired mode's gain is 2.40 at the fast, hot crossing with high-R, high-C passives (signoff/crossings.toml in the CI run of e599dab, drawn leaves extracted). Both are in doc/notes/crossings.md and signoff/pending. The channel line's filter is now 100 kohm, since leakage through the old 500 kohm lifted vch by 42 mV at 85 C.
+- At the slow, cold crossing with low-R, low-C passives the pulse is the shortest (about 69 ns with the 140 kohm timer), and the ring now grows only just before it ends; the carrier 150 ns after enable is 0.53% off, against the project's 0.5% (startup bench at ss_cold_lowrc, drawn leaves extracted). It is in doc/notes/crossings.md and signoff/pending. The desired mode's gain at the fast, hot crossing with high-R, high-C passives was 2.40 and is 2.53 with the band switches doubled (modes bench, ff_hot_highrc, drawn leaves extracted; doc/notes/crossings.md). The channel line's filter is now 100 kohm, since leakage through the old 500 kohm lifted vch by 42 mV at 85 C.
 
 ## Phase-noise row
 
