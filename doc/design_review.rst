@@ -46,8 +46,9 @@ in ``signoff/pending``.
      - broken block
      - Clear from the ref_clk domain, Gray count sampled in the ref_clk domain, done
        by window + 8 cycles.
-     - ``logic`` bench cases: stopped div_clk, start while busy, window 0, reversed
-       limits; met
+     - ``logic`` bench cases: stopped div_clk, start while busy, window 0 and 1023,
+       reversed limits, reset during a measurement, slow div_clk, and the production
+       window on the model; met; the ``window_counter_short`` fault is caught by it
    * - DR5
      - The 300 ns system run ended before done.
      - binding row fails
@@ -83,7 +84,8 @@ in ``signoff/pending``.
      - The estimate kicked 12 sources at 32 phases, far past the CPU budget.
      - breaks CI
      - Nodes kicked, not sources, at 16 phases, 10 ns apart in one run.
-     - bench times in ``README.md``; the whole run takes 23 minutes
+     - bench times in ``README.md``; pnoise takes about 12 minutes a corner, the whole CI
+       run 40.8 minutes and 225 core-minutes
    * - DR11
      - 9% tuning steps overlapped by 1.042 against 1.041 needed.
      - binding row without margin
@@ -93,7 +95,8 @@ in ``signoff/pending``.
      - The figure of merit was misstated.
      - arithmetic
      - Restated with the ring's power.
-     - datasheet FoM, from the ``pnoise`` and ``curves`` runs
+     - datasheet FoM at each corner, from the ``pnoise`` and ``curves`` runs (173.3 to
+       175.4 dB)
    * - DR13
      - The quadrature modes at 2.40 GHz need only about twice the desired mode's
        conductance, and nothing at the mid-points touches them.
@@ -114,7 +117,8 @@ in ``signoff/pending``.
      - broken block at en
      - The pulse also shorts the coupled nodes' bias resistors; carrier error at
        150 ns held within 0.5%.
-     - ``startup`` bench, row ``settle_error``; met, 0.13% at worst
+     - ``startup`` bench, row ``settle_error``; met, 0.21% at worst; missed at the
+       ss_cold_lowrc crossing (0.527%), in ``signoff/pending``
    * - DR16
      - The quadrature seed at the low end decays by itself; parasitic modes can grow
        only at the high end.
@@ -240,7 +244,7 @@ in ``signoff/pending``.
      - The fault is the varactors' n-well tied to their channel, whose accumulation
        branch bends the curve back near the top of Vtune; the bench stops after its
        check when the law misses its own ring by over 1%.
-     - ``varactor_well_on_channel`` fault, caught by ``model_frequency`` (1.34% at
+     - ``varactor_well_on_channel`` fault, caught by ``model_frequency`` (1.23% at
        ss_cold); fixed
    * - M2
      - The count was loaded one ref_clk cycle after the gate fell, before the last

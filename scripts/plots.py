@@ -38,13 +38,16 @@ def corner_names(limits):
 
 
 def run_file(runs, bench, corner, name):
-    folder = os.path.join(runs, bench, corner)
-    if not os.path.isdir(folder):
-        raise InputError(f"no run folder {folder}")
-    path = os.path.join(folder, name)
-    if not os.path.isfile(path):
-        raise InputError(f"no {name} in {folder}")
-    return path
+    """The file from the first of the run roots that holds this bench's run at this corner."""
+    roots = [runs] if isinstance(runs, str) else list(runs)
+    for root in roots:
+        folder = os.path.join(root, bench, corner)
+        if os.path.isdir(folder):
+            path = os.path.join(folder, name)
+            if not os.path.isfile(path):
+                raise InputError(f"no {name} in {folder}")
+            return path
+    raise InputError(f"no run folder {bench}/{corner} under {', '.join(roots)}")
 
 
 # READERS
@@ -357,10 +360,12 @@ def plot_startup(enables, path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--runs", default="build/signoff/belcross/spec")
+    parser.add_argument("--runs", action="append",
+                        help="a run root (spec folder); repeat it, and the first that holds a run is read")
     parser.add_argument("--limits", default="signoff/belcross.limits.toml")
     parser.add_argument("--out", default="doc/img")
     args = parser.parse_args()
+    args.runs = args.runs or ["build/signoff/belcross/spec"]
     try:
         corners = corner_names(args.limits)
         curves = {corner: read_curves(run_file(args.runs, "curves", corner, "run.log")) for corner in corners}

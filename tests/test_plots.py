@@ -253,3 +253,20 @@ def test_script_fails_on_missing_corner_or_figure(tmp_path):
     result = run_plots(limits, runs, str(tmp_path / "img"))
     assert result.returncode != 0
     assert "ring_idd_ma" in result.stderr
+
+
+def test_run_file_takes_the_first_root_that_holds_the_run(tmp_path):
+    for root, text in (("ci", "from ci"), ("extra", "from extra")):
+        folder = tmp_path / root / "curves" / "tt"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    (tmp_path / "extra" / "curves" / "ss_hot").mkdir(parents=True)
+    (tmp_path / "extra" / "curves" / "ss_hot" / "run.log").write_text("ss_hot from extra")
+    roots = [str(tmp_path / "ci"), str(tmp_path / "extra")]
+    assert open(plots.run_file(roots, "curves", "tt", "run.log")).read() == "from ci"
+    assert open(plots.run_file(roots[::-1], "curves", "tt", "run.log")).read() == "from extra"
+    assert open(plots.run_file(roots, "curves", "ss_hot", "run.log")).read() == "ss_hot from extra"
+    with pytest.raises(InputError):
+        plots.run_file(roots, "curves", "ff_cold", "run.log")
+    with pytest.raises(InputError):
+        plots.run_file(roots, "curves", "tt", "run.sp")

@@ -34,10 +34,12 @@ simulated in ngspice through d_cosim.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/belcross.toml`, the CI run of
-`bash .ci/run` on a clean clone of commit e599dab, over the four locked corners (tt; ss at
+`bash .ci/run` on a clean clone of commit b08f72f, over the four locked corners (tt; ss at
 1.71 V and -40 C and at 85 C with high-R, high-C passives; ff at 1.89 V and -40 C with
 low-R, low-C passives), with five fixed mismatch seeds at each corner for the start-up
-rows. Worst is over the corners (and seeds) that the row covers.
+rows. Worst is over the corners (and seeds) that the row covers. That run ends in
+SIGNOFF PASS for belcross.toml and ring.toml, and in SIGNOFF OPEN for crossings.toml,
+whose one open row is below.
 
 The basis column says what was simulated. "Extracted ring" means the four drawn leaves
 from their layout, extracted with coupling capacitance and merged (layout/extract.tcl,
@@ -47,62 +49,79 @@ periodic noise analysis.
 
 | Row | Limit | Worst | At | Basis |
 |---|---|---|---|---|
-| Desired mode established after en, parasitic seed | at most 150 ns | 81 ns | ss_cold | extracted ring |
-| The same, mismatch seeds | at most 150 ns | 80 ns | ss_cold, seed 5 | extracted ring |
-| Phase between neighbouring slab ends | 170 to 190 deg | 180.07 to 180.09 deg; 179.94 to 180.14 deg over the seeds | ss_hot; ss_cold, seed 3 | extracted ring |
-| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.02 mV; 0.34 mV over the seeds | ss_hot; ss_cold, seed 5 | extracted ring |
-| Margin of the best band code over 2.45 to 2.55 GHz | at least 0 MHz | 65.8 MHz | ss_hot | extracted ring |
-| Differential swing, every code and Vtune end | at least 1.0 Vpp | 1.73 Vpp | ss_hot | extracted ring |
+| Desired mode established after en, parasitic seed | at most 150 ns | 87 ns | ss_cold | extracted ring |
+| The same, mismatch seeds | at most 150 ns | 77 ns | ss_cold, seed 4 | extracted ring |
+| Phase between neighbouring slab ends | 170 to 190 deg | 180.06 to 180.08 deg; 179.95 to 180.16 deg over the seeds | tt; ss_cold, seed 1 | extracted ring |
+| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.32 mV; 0.42 mV over the seeds | ff_cold; ff_cold, seed 3 | extracted ring |
+| Margin of the best band code over 2.45 to 2.55 GHz | at least 0 MHz | 49.4 MHz | ss_hot | extracted ring |
+| Differential swing, every code and Vtune end | at least 1.0 Vpp | 1.83 Vpp | ss_hot | extracted ring |
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -116.9 dBc/Hz | ss_cold | extracted ring, estimate |
-| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -118.5 dBc/Hz | tt | extracted ring, estimate |
+| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -119.0 dBc/Hz | tt | extracted ring, estimate |
 | Detector against its fitted line, 0.6 to 2.0 Vpp | within 10% | 0.95% | ss_hot | schematic detector, driven through the tank's source impedance |
-| Carrier at code 01, Vtune 0.9 V | 2450 to 2550 MHz | 2504.5 MHz | tt | extracted ring in the whole macro |
+| Carrier at code 01, Vtune 0.9 V | 2450 to 2550 MHz | 2498.1 MHz | tt | extracted ring in the whole macro |
 | Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | extracted ring in the whole macro |
 | Prescaled clock high and low levels | above 90%, below 10% of vdd | 100%, 0% | every corner | extracted ring in the whole macro |
 | Count less the edges that ngspice records | 0 | 0 | every corner | extracted ring in the whole macro, counter in d_cosim |
 | Supply current, every block enabled | at most 18 mA | 13.20 mA | tt | extracted ring in the whole macro |
-| Model against transistors, frequency | within 1% | not built | | model |
-| Count on the model, production window | within 1 count | not built | | model |
+| Model against transistors, frequency at 24 check points | within 1% | 0.127% | ss_cold | model against the extracted ring |
+| Count on the model, production window | within 1 count | -0.70 counts | tt, code 10 | model, counter RTL in Icarus |
 | Controller's bench failures, reset unknowns | 0, 0 | 0, 0 | RTL | Icarus |
-| Flow slack and routing | no negative slack, no violation | not run | | flow |
+| Setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.371 ns setup (slow), 0.109 ns hold (fast) | routed counter | OpenROAD flow, sky130_fd_sc_hd |
+| Routing violations | 0 | 0 | routed counter | OpenROAD flow |
 
 Rows of our own, from the plan review:
 
 | Row | Limit | Worst | At | Basis |
 |---|---|---|---|---|
-| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.19% | ff_cold | extracted ring |
-| Tuning of every band code over Vtune | at least 11% | 11.69% | ss_cold | extracted ring |
-| Parasitic-mode margin against the two-mode rule | at least 0 | 0.266 | ss_cold | extracted ring |
-| Desired-mode small-signal gain, lowest | at least 2.5 | 2.538 | ss_hot | extracted ring |
+| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.21% | ss_cold | extracted ring |
+| Tuning of every band code over Vtune | at least 11% | 11.54% | ss_cold | extracted ring |
+| Parasitic-mode margin against the two-mode rule | at least 0 | 0.275 | ss_hot | extracted ring |
+| Desired-mode small-signal gain, lowest | at least 2.5 | 2.681 | ss_hot | extracted ring |
 | Tail Vds above Vds,sat | at least 50 mV | 221 mV | ss_hot | extracted ring |
-| Desired mode after en low for 20 and 100 ns | at most 150 ns | 61 ns | ss_cold | extracted ring |
+| Desired mode after en low for 20 and 100 ns | at most 150 ns | 63 ns | ss_cold | extracted ring |
 | Prescaler sweep 2.0 to 3.0 GHz at 0.3 Vpp loop EMF | 16, above 90%, below 10% | 16, 99.99%, 0% | every corner | schematic clock path |
 | clk_p, clk_n swing into 50 fF | at least 0.4 Vpp | 0.753 Vpp | ss_hot, 3.0 GHz | schematic clock path |
-| Ring supply current at code 01 | at most 8.8 mA | 8.53 mA | tt | extracted ring |
+| Ring supply current at code 01 | at most 8.8 mA | 8.52 mA | tt | extracted ring |
 
-The planted fault corner_star_left_out (the corner star's instances removed from ring.sp)
-is caught by the mode rule: mode_margin reads -1.29 at ff_cold.
+Four planted faults are caught in the same run. corner_star_left_out (the corner star's
+instances removed from ring.sp) fails the mode rule. varactor_well_on_channel (the
+varactors' n-well tied to their channel, in the schematic and the layout) fails
+model_frequency, since its tuning curve bends back near the top of Vtune where no law of
+the varactor's sign follows it (doc/notes/model.md). window_counter_short (the gate one
+ref_clk cycle short) fails the controller's bench. core_pair_gate_wire (a cross-coupled
+gate wire moved in the layout script) fails LVS in ring.toml.
 
 Open rows and unbuilt parts are listed in `signoff/pending`, which CI prints. The plan
 review and what covers each of its faults is in `doc/design_review.rst`, the datasheet in
 `doc/datasheet.md`, and each design failure we met, with its cause and fix, in `doc/notes/`.
 
+## Model and controller
+
+model/belcross_model.sv is a SystemVerilog real-number model of the macro (carrier against
+Vtune and band code, swing, enable-to-lock time, random-walk jitter, div_clk, det_out and
+the counter itself), fitted at each corner by the model bench (scripts/model.py) on the
+extracted ring, and described in `doc/notes/model.md`. The counter goes through the stock
+OpenROAD flow by `flow/run.sh` (ref_clk 50 MHz, div_clk 200 MHz, asynchronous, slow and
+fast corners with a 5% derate; `doc/notes/flow.md`): 837 cells, 130.6 um square.
+
+![fcount routed](doc/img/fcount_routed.png)
+
 ## Drawn ring
 
 | Leaf | Size (um) | Area (um2) | Devices as Magic writes them | Devices merged | Wiring (fF) |
 |---|---|---|---|---|---|
-| core_pair | 64.0 x 58.6 | 3,748 | 446 | 30 | 997 |
+| core_pair | 64.0 x 58.6 | 3,748 | 446 | 30 | 998 |
 | varactor_pair | 123.0 x 104.2 | 12,817 | 308 | 32 | 1,546 |
-| band_bank | 50.0 x 98.4 | 4,920 | 63 | 17 | 348 |
+| band_bank | 50.0 x 99.9 | 4,995 | 111 | 17 | 410 |
 | tail_mirror | 130.0 x 138.4 | 17,998 | 45 | 25 | 1,274 |
 
 Areas and wiring capacitance are figures of `signoff run signoff/ring.toml` in the same CI
 run; device counts are those of the netlists that `make layout` writes
 (build/layout/LEAF.fingers.spice and LEAF.spice). The ring holds four of each of the first
-three leaves and one tail_mirror: 3,313 devices as Magic writes them, 341 merged.
+three leaves and one tail_mirror: 3,505 devices as Magic writes them, 341 merged.
 `signoff/ring.toml` checks the four leaves (DRC in KLayout's deck and Magic's rules, LVS,
 extraction), holds one row on the bare ring with the leaves extracted (ring_alone_swing,
-2.25 Vpp at worst, ss_hot) and plants the core_pair_gate_wire fault, which LVS catches. Floor plans and
+2.28 Vpp at worst, ss_hot) and plants the core_pair_gate_wire fault, which LVS catches. Floor plans and
 checks are in `doc/notes/layout.md`.
 
 | core_pair | varactor_pair | band_bank | tail_mirror |
@@ -121,9 +140,9 @@ they were found:
 | Row | Limit | Result | At | Status |
 |---|---|---|---|---|
 | Prescaler ratio, high and low levels | 16, above 90%, below 10% | 16, 99.99%, 0% | ss_hot_lowrc | met since the buffer's loads went to 600 ohm |
-| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.249% | ff_hot_lv, ff_hot_highrc | met since the channel-line filter went to 100 kohm |
-| The same | at most 0.5% | 0.736% | ss_cold_lowrc | missed, in signoff/pending |
-| Desired-mode small-signal gain, lowest | at least 2.5 | 2.40 | ff_hot_highrc | missed, in signoff/pending |
+| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.199% | ff_hot_lv, ff_hot_highrc | met since the channel-line filter went to 100 kohm |
+| The same | at most 0.5% | 0.527% | ss_cold_lowrc | missed after five recorded attempts, in signoff/pending |
+| Desired-mode small-signal gain, lowest | at least 2.5 | 2.529 | ff_hot_highrc | met since the band switches were doubled |
 
 (`signoff run signoff/crossings.toml` in the same CI run, with the drawn leaves extracted;
 SIGNOFF OPEN.)
@@ -131,8 +150,9 @@ SIGNOFF OPEN.)
 ## Running it
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Python 3 with
-the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and the `signoff`
-command, which judges every figure against the specification and checks the drawn leaves.
+the packages in `requirements.txt`, the SKY130 kit under `$PDK_ROOT`, OpenROAD-flow-scripts
+under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, and the `signoff` command, which
+judges every figure against the specification and checks the drawn leaves.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
 failure is on the pending list.
 
@@ -151,30 +171,37 @@ prints `signoff/pending` and runs `signoff run` on `signoff/ring.toml`,
 
 ## Run times
 
-The whole of `.ci/run` took 35.6 minutes of wall time on eight cores and 216.9 core-minutes
-of user time (`time bash .ci/run` on a clean clone of commit e599dab), above the project's
-aim of about 200; on two cores that is near 110 minutes. The start-up runs were shortened
-by count for it (doc/notes/startup.md); the run before, with longer seeded runs, took 42.2
-minutes and 270.7 core-minutes.
+The whole of `.ci/run` took 40.8 minutes of wall time on eight cores and 225.3
+core-minutes of user time (`time bash .ci/run` on a clean clone of commit b08f72f), above
+the project's aim of about 200; on two cores that is near 115 minutes. The model bench
+and its fault are the new runs. To hold the total we cut by count: the model's own
+phase-noise estimate kicks 8 phases instead of 16, a model that misses its ring stops
+after its check (so its fault costs about 5 minutes a corner), and the start-up noise
+kick steps every 20 ps instead of 10 ps, which halved the start-up runs
+(doc/notes/startup.md). The run before the model, at commit e599dab, took 35.6 minutes
+and 216.9 core-minutes.
 
-Each bench's time on the extracted ring in that run, as the wall time of one run while
-the other cores ran other benches (from its run folder), against the plan's CPU budget:
+Each bench's time in that run, as the wall time of one run while the other cores ran
+other benches (from its run folder):
 
-| Bench | Runs a CI pass | One run at tt | All runs (min) | Plan, core-minutes a CI pass |
-|---|---|---|---|---|
-| startup | 4 + 20 mismatch | 6.6 min, a sample 4.6 min | 114.9 | 80 |
-| pnoise | 4 | 12.7 min | 52.1 | 40 |
-| tuning | 4 | 3.9 min | 15.5 | 9 |
-| system | 4 | 2.2 min | 8.6 | 52 |
-| curves | 1 (its row is at tt) | 5.1 min | 5.1 | |
-| modes | 4 | 0.35 min | 2.3 | |
-| prescaler | 4 | 0.44 min | 1.7 | |
-| reenable | 2 | 0.76 min | 1.5 | |
-| detector | 4 | 0.30 min | 1.2 | 12 |
-| headroom | 4 | 0.07 min | 0.3 | |
-| logic | 1 | under 10 s | 0.0 | 6 |
-| ring_alone (ring.toml) | 4 | 0.30 min | 1.3 | |
-| startup, modes, prescaler (crossings.toml) | 3, 1, 1 | | 9.0, 0.4, 0.5 | |
+| Bench | Runs a CI pass | One run at tt | All runs (min) |
+|---|---|---|---|
+| startup | 4 + 20 mismatch | 3.3 min, a sample 2.2 min | 58.6 |
+| model | 4 | 13.8 min | 57.7 |
+| pnoise | 4 | 12.1 min | 48.7 |
+| tuning | 4 | 2.9 min | 11.7 |
+| system | 4 | 1.9 min | 7.7 |
+| curves | 1 (its row is at tt) | 4.9 min | 4.9 |
+| flow | 1 | 3.3 min | 3.3 |
+| modes | 4 | 0.45 min | 2.5 |
+| prescaler | 4 | 0.45 min | 1.9 |
+| reenable | 2 | 0.90 min | 1.7 |
+| detector | 4 | 0.28 min | 1.1 |
+| headroom | 4 | 0.07 min | 0.3 |
+| logic | 1 | 5 s | 0.1 |
+| ring_alone (ring.toml) | 4 | 0.27 min | 1.1 |
+| startup, modes, prescaler (crossings.toml) | 3, 1, 1 | | 4.1, 0.3, 0.4 |
+| faults (belcross.toml) | 3 | | 9.6 wall |
 
 Building the four layouts takes about 10 s, and DRC, LVS and extraction of the four
 leaves about 30 s.
@@ -186,8 +213,10 @@ leaves about 30 s.
 | `spice/` | one block a file, hand-written subcircuits; `ring.sp` and `belcross.sp` are the levels above |
 | `layout/` | one Magic script a drawn leaf, the shared drawing procedures of the mirrored leaves, the extraction script, the finger merge (`merge.py`) and the picture script |
 | `benches/` | ngspice decks, one a bench, the loaded-ring and settled-start includes, and `long.toml` for the runs kept out of CI |
-| `scripts/` | measurements (recogniser, phase-noise estimate, line fit, coverage, prescaler edges, plots) |
+| `scripts/` | measurements (recogniser, phase-noise estimate, model bench, line fit, coverage, prescaler edges, plots) |
 | `rtl/` | the counter and its cosimulation wrapper |
+| `model/` | the real-number model of the macro and the model bench's Icarus driver |
+| `flow/` | the counter's OpenROAD flow script, its configuration and constraints, and the picture script |
 | `tests/` | unit tests of the measurements and the merge, the counter's benches, small decks and the planted faults |
 | `signoff/` | the locked limits, the three configurations, the shared blocks and crossing corners, and the pending list |
 | `doc/` | the datasheet, the plan review table, the design notes and the plots |

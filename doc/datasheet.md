@@ -2,7 +2,7 @@
 
 belcross is a 2.5 GHz LC VCO hard macro in SKY130 for the quarter-rate clock of a 10 Gb/s optical-link transceiver. Four complementary cross-coupled cores sit at the corners of a square of four slab inductors, in the circular geometry of Aparicio and Hajimiri. A centre cross ties the slab mid-points, so the ring has a single dc solution, and mid-point dampers and a corner star take the loop gain of the parasitic modes away. Inversion-mode pfet varactors tune the carrier, and a 2-bit MIM bank selects one of four bands. A pick-up loop feeds a CML buffer (clk_p, clk_n) and a divide-by-16 prescaler (div_clk). A peak detector and a frequency counter form a test mode that a production tester reads without RF probes.
 
-Every figure below comes from ngspice. The active ring's four leaves (core_pair, varactor_pair, band_bank and tail_mirror) are drawn and enter every ring bench as netlists extracted from their layout; ring_bias, the dampers, the corner star, the detector and the clock path are schematics with estimated wire loads, and the tank is a lumped model. Each table names its run and basis. Phase noise is an estimate from kicked impulse sensitivity and .noise densities, because ngspice has no periodic noise analysis.
+Every figure below comes from ngspice, except the model's and the counter's layout figures, which come from Icarus and OpenROAD. The active ring's four leaves (core_pair, varactor_pair, band_bank and tail_mirror) are drawn and enter every ring bench as netlists extracted from their layout; ring_bias, the dampers, the corner star, the detector and the clock path are schematics with estimated wire loads, and the tank is a lumped model. Each table names its run and basis. Phase noise is an estimate from kicked impulse sensitivity and .noise densities, because ngspice has no periodic noise analysis.
 
 ## Ports
 
@@ -47,63 +47,74 @@ The other pairings that the ranges allow (fast at 85 C and 1.71 V; slow transist
 
 ## Operation
 
-When en rises, ring_bias precharges its bias lines during a pulse and the ring starts in the desired mode, with neighbouring slab ends in antiphase. The nominal setting is band code 01 at vtune 0.9 V. A band code is chosen for each part, and vtune then sets the carrier, where the later PLL will close its loop. The codes that span 2.45 to 2.55 GHz over the whole vtune range are listed below (curves bench, extracted ring; tt from the CI run of commit e599dab, the other corners from one `signoff sim` run each of the same design). A slow part must use code 00.
+When en rises, ring_bias precharges its bias lines during a pulse and the ring starts in the desired mode, with neighbouring slab ends in antiphase. The nominal setting is band code 01 at vtune 0.9 V. A band code is chosen for each part, and vtune then sets the carrier, where the later PLL will close its loop. The codes that span 2.45 to 2.55 GHz over the whole vtune range are listed below (curves bench, extracted ring; tt from the CI run of commit b08f72f, the other corners from one `signoff sim` run each of the same design). A slow part must use code 00.
 
 | Corner | Codes that span 2.45 to 2.55 GHz | Steepest tuning slope (MHz/V) | Ring supply current at code 01, vtune 0.9 V (mA) |
 |---|---|---|---|
-| tt | 00, 01 | 404 | 8.53 |
-| ss_cold | 00 | 361 | 8.49 |
-| ss_hot | 00 | 384 | 8.42 |
-| ff_cold | 00, 01, 10 | 425 | 8.67 |
+| tt | 00, 01 | 400 | 8.52 |
+| ss_cold | 00 | 358 | 8.49 |
+| ss_hot | 00 | 378 | 8.41 |
+| ff_cold | 00, 01, 10 | 419 | 8.67 |
 
 The tuning range of each code at tt is given below (curves bench, tt, extracted ring, CI run).
 
 | Band code | Carrier at vtune 0.2 V (MHz) | Carrier at vtune 1.6 V (MHz) |
 |---|---|---|
-| 00 | 2358 | 2713 |
-| 01 | 2274 | 2600 |
-| 10 | 2196 | 2497 |
-| 11 | 2127 | 2406 |
+| 00 | 2346 | 2695 |
+| 01 | 2272 | 2595 |
+| 10 | 2203 | 2503 |
+| 11 | 2142 | 2421 |
 
 The curves flatten above about 1.2 V, where the varactors leave inversion. At tt the slope is steepest between 0.4 and 0.6 V.
 
 ![Carrier against vtune at each band code](img/tuning.png)
 
+After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. From the 50% point of en, the desired mode holds from 44 ns (ff_cold) to 87 ns (ss_cold) at code 11, vtune 0.2 V, the slowest start, and the carrier is within 0.21% of its settled value 150 ns after en at every corner (startup bench, CI run). At the nominal setting the model bench's enable runs give the lock times listed under the model below.
+
+![Core 0 port from enable](img/startup.png)
+
 ## Figures
 
-Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross made by CI (`bash .ci/run` on a clean clone of commit e599dab), from its spec table. "Extracted ring" means the four drawn leaves extracted from their layout with the rest of the ring on the schematic.
+Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross made by CI (`bash .ci/run` on a clean clone of commit b08f72f), from its spec table. The view column says what was simulated: "extracted" means the four drawn leaves extracted from their layout with the rest of the ring on the schematic, "schematic" a block that is not drawn, and "model" the real-number model.
 
-| Figure | Limit | Result | Worst at | Run | Basis |
+| Figure | Limit | Result | Worst at | Run | View |
 |---|---|---|---|---|---|
-| Start-up after en, parasitic-mode seed | at most 150 ns | 81 ns | ss_cold | startup | extracted ring |
-| Start-up after en, mismatch seeds | at most 150 ns | 80 ns | ss_cold, seed 5 | startup | extracted ring |
-| Phase between neighbouring slab ends | 170 to 190 deg | 179.94 to 180.14 deg | ss_cold, seed 3 | startup | extracted ring |
-| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.34 mV | ss_cold, seed 5 | startup | extracted ring |
-| Margin by which the best code spans 2.45 to 2.55 GHz | at least 0 MHz | 65.8 MHz | ss_hot | tuning | extracted ring |
-| Differential swing at every code and vtune end | at least 1.0 Vpp | 1.73 Vpp | ss_hot | tuning | extracted ring |
-| Phase noise at 1 MHz | at most -108 dBc/Hz | -116.90 dBc/Hz | ss_cold | pnoise | extracted ring, estimate |
-| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -118.47 dBc/Hz | tt | pnoise | extracted ring, estimate |
+| Start-up after en, parasitic-mode seed | at most 150 ns | 87 ns | ss_cold | startup | extracted |
+| Start-up after en, mismatch seeds | at most 150 ns | 77 ns | ss_cold, seed 4 | startup | extracted |
+| Phase between neighbouring slab ends | 170 to 190 deg | 179.95 to 180.16 deg | ss_cold, seed 1 | startup | extracted |
+| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.42 mV | ff_cold, seed 3 | startup | extracted |
+| Margin by which the best code spans 2.45 to 2.55 GHz | at least 0 MHz | 49.4 MHz | ss_hot | tuning | extracted |
+| Differential swing at every code and vtune end | at least 1.0 Vpp | 1.83 Vpp | ss_hot | tuning | extracted |
+| Phase noise at 1 MHz | at most -108 dBc/Hz | -116.91 dBc/Hz | ss_cold | pnoise | extracted, estimate |
+| Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -118.99 dBc/Hz | tt | pnoise | extracted, estimate |
 | Detector against its fitted line, 0.6 to 2.0 Vpp | at most 10% | 0.95% | ss_hot | detector | schematic detector |
-| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2504.5 MHz | tt | system | extracted ring in the macro |
+| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2498.1 MHz | tt | system | extracted ring in the macro |
 | Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | system | extracted ring in the macro |
 | div_clk high and low levels, share of vdd | at least 90%, at most 10% | 100%, 0% | every corner | system | extracted ring in the macro |
-| Count less the prescaled edges in the window | 0 counts | 0 | every corner | system | extracted ring in the macro |
+| Count less the prescaled edges in the window | 0 counts | 0 | every corner | system | extracted ring in the macro, counter in d_cosim |
 | Supply current, every block enabled | at most 18 mA at tt | 13.2 mA | tt | system | extracted ring in the macro |
-| Figure of merit at 1 MHz | none | 174.9 dB | tt | pnoise and curves | extracted ring, estimate |
-| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.19% | ff_cold | startup | extracted ring |
-| Tuning of every code over vtune (project) | at least 11% | 11.69% | ss_cold | tuning | extracted ring |
-| Desired mode after a re-enable (project) | at most 150 ns | 61 ns | ss_cold | reenable | extracted ring |
-| Tail Vds above Vds,sat (project) | at least 50 mV | 221 mV | ss_hot | headroom | extracted ring |
+| Model frequency against the transistors, 24 check points | within 1% | 0.127% | ss_cold | model | model against the extracted ring |
+| Count on the model against its frequency, production window | within 1 count | -0.70 counts | tt, code 10 | model | model, counter RTL |
+| Failed checks of the controller's testbench | 0 | 0 | RTL | logic | Icarus |
+| Outputs unknown after reset | 0 | 0 | RTL | logic | Icarus |
+| Setup slack, slow and fast, 5% derate | at least 0 ns | 0.371 ns | slow | flow | routed counter, sky130_fd_sc_hd |
+| Hold slack, slow and fast, 5% derate | at least 0 ns | 0.109 ns | fast | flow | routed counter, sky130_fd_sc_hd |
+| Routing violations | 0 | 0 | | flow | routed counter |
+| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.21% | ss_cold | startup | extracted |
+| Tuning of every code over vtune (project) | at least 11% | 11.54% | ss_cold | tuning | extracted |
+| Desired mode after a re-enable (project) | at most 150 ns | 63 ns | ss_cold | reenable | extracted |
+| Tail Vds above Vds,sat (project) | at least 50 mV | 221 mV | ss_hot | headroom | extracted |
 | Prescaler ratio, 2.0 to 3.0 GHz at 0.3 Vpp loop EMF (project) | exactly 16 | 16 | every corner | prescaler | schematic clock path |
 | clk_p, clk_n swing into 50 fF, 2.0 to 3.0 GHz (project) | at least 0.4 Vpp | 0.753 Vpp | ss_hot | prescaler | schematic clock path |
-| Parasitic-mode margin against the two-mode rule (project) | at least 0 | 0.266 | ss_cold | modes | extracted ring |
-| Lowest loop gain of the desired mode (project) | at least 2.5 | 2.538 | ss_hot | modes | extracted ring |
+| Parasitic-mode margin against the two-mode rule (project) | at least 0 | 0.275 | ss_hot | modes | extracted |
+| Lowest loop gain of the desired mode (project) | at least 2.5 | 2.681 | ss_hot | modes | extracted |
+| Ring supply current at code 01, vtune 0.9 V (project) | at most 8.8 mA at tt | 8.52 mA | tt | curves | extracted |
 
-Every row is met at the four corners. The phase-noise row holds by 8.9 dB at ss_cold and the stretch by 2.5 dB at tt. At tt the worst point is vtune 1.6 V (-118.47 dBc/Hz), where the four tail devices' own flicker noise (-121.3) and the tail line (-127.2) lead the slow part and the core nfets lead the fast part (-126.4 in all); at 0.4 V, where the tuning is steepest, the sixteen coupled-node resistors (-124.6) and the varactor channel line (-126.0) lead. At the range crossings two rows of the project's own miss (doc/notes/crossings.md).
+Every row is met at the four corners. The phase-noise row holds by 8.9 dB at ss_cold and the stretch by 3.0 dB at tt. At the range crossings (signoff/crossings.toml in the same CI run) the desired mode's gain is 2.529 at ff_hot_highrc and the settling carrier 0.199% at the fast, hot crossings, both met, while the settling carrier at ss_cold_lowrc reads 0.527% against the project's 0.5% after five recorded attempts (doc/notes/crossings.md).
 
 ## Phase noise and figure of merit
 
-The estimate prints the phase noise at vtune 0.2 and 1.6 V and at the steepest point of the code 01 curve (0.4 V at tt), with the fast part taken at 0.9 V, and reports the worst. The breakdown at tt, at 1.6 V (pnoise bench in the CI run, tt, extracted ring, estimate), is shown below.
+The estimate prints the phase noise at vtune 0.2 and 1.6 V and at the steepest point of the code 01 curve (0.4 V at tt), with the fast part taken at 0.9 V, and reports the worst. The breakdown at tt, at 1.6 V (pnoise bench in the CI run of b08f72f, tt, extracted ring, estimate), is shown below.
 
 ![Phase noise at 1 MHz by source at tt](img/pnoise.png)
 
@@ -111,15 +122,16 @@ The figure of merit is
 
     FoM = -L(df) + 20 log(f0/df) - 10 log(P/1 mW)
 
-with df = 1 MHz and P the ring's dc power. L and f0 are taken at the vtune point that sets the tt estimate, and P from the ring's own supply at the nominal setting. The ring supply excludes the 200 uA reference, the buffer and the detector inputs.
+with df = 1 MHz and P the ring's dc power at each corner. L and f0 are taken at the vtune point that sets each corner's estimate (pnoise bench, CI run, extracted ring, estimate), and P from the ring's own supply at code 01, vtune 0.9 V and the corner's vdd (curves bench; tt in the CI run, the other corners in one `signoff sim` run each of the same design). The ring supply excludes the 200 uA reference, the buffer and the detector inputs.
 
-| Quantity | Value | Run |
-|---|---|---|
-| L(1 MHz) | -118.47 dBc/Hz at vtune 1.6 V | pnoise, tt, extracted ring, estimate |
-| f0 | 2594.4 MHz at code 01, vtune 1.6 V | pnoise, tt, extracted ring |
-| Ring supply current | 8.53 mA | curves, tt, extracted ring |
-| P | 15.35 mW at 1.80 V | curves, tt, extracted ring |
-| FoM | 174.9 dB | estimate (scripts/plots.py on the CI run) |
+| Corner | L(1 MHz) (dBc/Hz) | At vtune (V) | f0 (MHz) | Ring current (mA) | P (mW) | FoM (dB) |
+|---|---|---|---|---|---|---|
+| tt | -118.99 | 1.6 | 2588.5 | 8.52 | 15.33 | 175.4 |
+| ss_cold | -116.91 | 1.6 | 2508.8 | 8.49 | 14.52 | 173.3 |
+| ss_hot | -119.52 | 0.4 | 2260.3 | 8.41 | 14.37 | 175.0 |
+| ff_cold | -117.05 | 1.6 | 2689.2 | 8.67 | 16.38 | 173.5 |
+
+(scripts/plots.py on these runs.)
 
 ## Test mode
 
@@ -134,7 +146,7 @@ With test_en high, det_out follows the peak of slab 0's differential swing. Its 
 | ss_hot | 0.168 | 0.491 | 0.726 | 0.95% | 0.079 |
 | ff_cold | 0.184 | 0.420 | 0.677 | 0.73% | 0.079 |
 
-These come from the detector bench (schematic detector, each corner, CI run of commit e599dab), which drives slab 0 through the tank's source impedance at 2.5 GHz from 0.6 to 2.0 Vpp. The bench reads det_out 200 ns after test_en rises and 80 ns after each later amplitude step, so a tester should allow at least as long.
+These come from the detector bench (schematic detector, each corner, CI run of commit b08f72f), which drives slab 0 through the tank's source impedance at 2.5 GHz from 0.6 to 2.0 Vpp. The bench reads det_out 200 ns after test_en rises and 80 ns after each later amplitude step, so a tester should allow at least as long.
 
 ![Peak detector output at each corner](img/detector.png)
 
@@ -151,16 +163,52 @@ The counter counts div_clk rising edges while a gate of window ref_clk cycles is
 
 A measurement runs as follows, counting ref_clk edges from S0, the first edge that samples start high.
 
-- At S0 + 2 the start is accepted, the counter is cleared, done and the flags fall and the window is latched.
-- The gate is open from S0 + 3 to S0 + 3 + window.
-- At S0 + 6 + window the count is loaded, and at S0 + 7 + window done rises with pass, too_low and too_high.
+| Edge | Action |
+|---|---|
+| S0 + 2 | start accepted, counter cleared, done and flags low, window latched |
+| S0 + 3 | gate open |
+| S0 + 3 + window | gate closed (window 0 behaves as 1) |
+| S0 + 7 + window | count loaded, with pass, too_low and too_high from the same value, and done high |
 
-done therefore rises at most window + 8 ref_clk cycles after start, whether or not div_clk runs. A stopped div_clk reads 0 with too_low. A start while a measurement runs is ignored, and window 0 behaves as window 1. With limit_low above limit_high, pass stays low and the flags show which bound failed. The count is exact when div_clk runs faster than 100 MHz, which holds over the whole 2.0 to 3.0 GHz range of the prescaler.
+done therefore rises at most window + 8 ref_clk cycles after start, whether or not div_clk runs. A stopped div_clk reads 0 with too_low. A start while a measurement runs is ignored. With limit_low above limit_high, pass stays low and the flags show which bound failed. The count is sampled two ref_clk cycles after the gate closes, so it is exact for any div_clk above 50 MHz, 2.5 times below the slowest prescaled carrier (logic bench, with cases from 52 to 80 MHz).
+
+The counter is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (flow/run.sh, `doc/notes/flow.md`), with ref_clk at 50 MHz, div_clk at 200 MHz, the two asynchronous, and a 5% derate.
+
+| Figure | Slow (ss, 100 C, 1.60 V, max RC) | Fast (ff, -40 C, 1.95 V, min RC) |
+|---|---|---|
+| Setup slack | 0.371 ns | 3.491 ns |
+| Hold slack | 0.309 ns | 0.109 ns |
+
+It routes with no violation in 837 cells (216 of them taps) and 7,029 um2 of cells on a 130.6 um square (flow bench, CI run of b08f72f).
+
+![Routed counter](img/fcount_routed.png)
+
+## Real-number model
+
+model/belcross_model.sv models the macro for PLL and test-program simulation in SystemVerilog. Its carrier is f = 1 / (2 pi sqrt(L C)) with L = 1.92 nH and, for each band code, C = c_min + c_span / (1 + exp((vtune - v_mid) / v_width)). The swing is a line in vtune for each code. div_clk starts start_ns after en, the carrier's error decays from start_error to 0.5% at lock_ns, and each carrier period adds a Gaussian timing step of variance jitter_c / f, with jitter_c = L(df) df^2 / f0^2 from the phase-noise estimate. det_out follows the detector's fitted line, and count comes from fcount itself on the model's div_clk. The parameters are read from `+model_params=FILE`.
+
+The model bench fits the law at every corner on the extracted ring at six vtune points a code and checks it in Icarus at six more between them. It agrees within 0.127% at every check point and corner, and the production-window count on it is within 0.70 of the model's frequency (model bench, CI run of b08f72f).
+
+| Corner | Code | c_min (pF) | c_span (pF) | v_mid (V) | v_width (V) |
+|---|---|---|---|---|---|
+| tt | 00 / 01 / 10 / 11 | 1.804 / 1.948 / 2.095 / 2.242 | 0.989 / 0.983 / 0.972 / 0.960 | 0.352 / 0.372 / 0.394 / 0.412 | 0.321 / 0.311 / 0.300 / 0.289 |
+| ss_cold | 00 / 01 / 10 / 11 | 1.917 / 2.083 / 2.252 / 2.421 | 0.909 / 0.901 / 0.896 / 0.889 | 0.319 / 0.324 / 0.321 / 0.316 | 0.297 / 0.282 / 0.268 / 0.253 |
+| ss_hot | 00 / 01 / 10 / 11 | 1.930 / 2.096 / 2.266 / 2.434 | 1.003 / 0.974 / 0.950 / 0.941 | 0.360 / 0.393 / 0.420 / 0.433 | 0.319 / 0.304 / 0.289 / 0.279 |
+| ff_cold | 00 / 01 / 10 / 11 | 1.679 / 1.803 / 1.930 / 2.055 | 0.961 / 0.965 / 0.962 / 0.967 | 0.333 / 0.346 / 0.364 / 0.374 | 0.323 / 0.315 / 0.305 / 0.299 |
+
+| Corner | start_ns | lock_ns | start_error | jitter_c (s) | det_out at zero swing (V) | det_slope (V/Vpp) |
+|---|---|---|---|---|---|---|
+| tt | 44.5 | 99.1 | +3.67% | 2.34e-19 | 0.352 | 0.171 |
+| ss_cold | 57.0 | 111.7 | +2.13% | 3.30e-19 | 0.344 | 0.175 |
+| ss_hot | 51.9 | 132.0 | +3.20% | 1.99e-19 | 0.386 | 0.168 |
+| ff_cold | 34.8 | 72.3 | +3.49% | 3.05e-19 | 0.306 | 0.184 |
+
+The lock times come from an enable run at code 01, vtune 0.9 V, and are counted against that run's own last carrier. That carrier sits up to 0.86% (ss_cold) above the settled start's, because the varactor channels still carry the tank's common-mode step for microseconds, so a PLL should expect a residual drift of that size after lock. jitter_c comes from an estimate at 8 kick phases, within 1 dB of the pnoise bench's 16.
+
+![Model against the ring](img/model.png)
 
 ## Not done yet
 
 - Only the active ring's four leaves are drawn. ring_bias, the tank, the dampers, the corner star, the detector, the clock path and the top level are not, and the ring's floor plan is not placed.
-- The SystemVerilog real-number model is not built, so its agreement with the transistors and the production-window count on it are not measured.
-- The counter has not been through the OpenROAD flow, so setup and hold slack and routing are not measured.
-- Two range crossings still miss a row of the project's own: the desired mode's gain at fast, hot transistors with high-R, high-C passives, and the carrier 150 ns after enable at slow, cold transistors with low-R, low-C passives (doc/notes/crossings.md).
-- The datasheet's final form comes with the model and the flow.
+- The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.527%), where the RC pulse timer is shortest (doc/notes/crossings.md).
+- settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run, inside the row but not held by one.

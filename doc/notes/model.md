@@ -87,5 +87,14 @@ the layout script alike). A designer who ties the well to source and drain, as f
 ordinary pfet, turns the inversion-mode varactor into a plain MOS capacitor. Its gate
 then accumulates once Vtune nears the channel's bias, so the carrier bends back near the
 top of the range, which no law with the varactor's sign can follow. It misses by 1.35%
-at ss_cold, and its fit residual exceeds 1% at every corner (1.17 to 2.21%), so the bench
-stops after the check there.
+at ss_cold in the scratch runs (1.23% in CI, with the band switches doubled), and its fit
+residual exceeds 1% at every corner, so the bench stops after the check there.
+
+## Results
+
+In the CI run of b08f72f (model bench at every corner, extracted ring) the worst check
+error was 0.080% at tt, 0.127% at ss_cold, 0.062% at ss_hot and 0.103% at ff_cold, and
+the production-window counts lay within -0.70 to +0.46 of the model's frequency. The
+fitted parameters of every corner are in the datasheet. In the same run the planted fault
+stopped the bench after its check at every corner, with check errors of 0.83 to 1.23%
+(1.23% at ss_cold, which fails the row) and fit residuals of 1.13 to 2.16%.
