@@ -39,7 +39,7 @@ The design as committed before this survey (buffer loads l=2.9, channel-line fil
 The detector drew 0.077 to 0.081 mA at every crossing. Four cases missed: the
 prescaler at ss_hot_lowrc, the settling carrier at three crossings, and the desired
 mode's gain at ff_hot_highrc. Each stays in CI as a row of signoff/crossings.toml at the
-crossing where it was found; the two still missed are listed in signoff/pending.
+crossing where it was found. In the CI run of b08f72f only the settling carrier at ss_cold_lowrc still misses, and it is listed in signoff/pending.
 
 ## Prescaler at slow, hot, low-R
 
