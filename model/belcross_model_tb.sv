@@ -7,26 +7,7 @@ module belcross_model_tb;
   localparam int  PRODUCTION_WINDOW = 128;
   localparam int  DIV_CYCLES = 64;           // div_clk periods a frequency reading
 
-  logic        en = 1'b0;
-  logic        test_en = 1'b1;
-  logic [1:0]  band = 2'b01;
-  real         vtune = 0.9;
-  logic        div_clk;
-  real         carrier_hz;
-  real         swing_vpp;
-  real         det_out;
-  logic        locked;
-  logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        start = 1'b0;
-  logic [9:0]  window = PRODUCTION_WINDOW;
-  logic [15:0] limit_low = 16'd0;
-  logic [15:0] limit_high = 16'hffff;
-  logic [15:0] count;
-  logic        done;
-  logic        pass;
-  logic        too_low;
-  logic        too_high;
+  `include "belcross_model_pins.svh"
 
   belcross_model dut (.*);
 
@@ -60,6 +41,8 @@ module belcross_model_tb;
   real    expected;
 
   initial begin
+    test_en = 1'b1;
+
     // CARRIER AT THE CHECK POINTS
     if (!$value$plusargs("points=%s", path)) $fatal(1, "no +points file");
     file = $fopen(path, "r");

@@ -5,7 +5,7 @@ mkdir -p "$out" || exit 1
 
 # COMPILE
 iverilog -g2012 -I tests/logic -o "$out/fcount_tb.vvp" rtl/fcount.sv tests/logic/fcount_tb.sv || exit 1
-iverilog -g2012 -I tests/logic -o "$out/fcount_model_tb.vvp" rtl/fcount.sv model/belcross_model.sv tests/logic/fcount_model_tb.sv || exit 1
+iverilog -g2012 -I tests/logic -I model -o "$out/fcount_model_tb.vvp" rtl/fcount.sv model/belcross_model.sv tests/logic/fcount_model_tb.sv || exit 1
 iverilog -g2012 -o "$out/fcount_reset_tb.vvp" rtl/fcount.sv tests/logic/fcount_reset_tb.sv || exit 1
 
 # RUN

@@ -223,7 +223,7 @@ def run_model(folder, parameters, points, count_vtune):
     with open(listing, "w") as handle:
         handle.write("".join(f"{code} {vtune}\n" for code, vtune in points))
     compiled = os.path.join(folder, "model.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", compiled] + MODEL_FILES, capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", compiled] + MODEL_FILES, capture_output=True, text=True)
     if build.returncode:
         raise InputError("iverilog: " + (build.stderr or build.stdout).strip())
     run = subprocess.run(["vvp", "-n", compiled, f"+model_params={parameters}", f"+points={listing}",

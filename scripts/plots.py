@@ -106,6 +106,13 @@ def read_detector(path):
     return amplitude[order], output[order]
 
 
+def read_lines(path):
+    try:
+        return open(path).read().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error}")
+
+
 SOURCE_LINE = re.compile(rf"^\s+(fast|slow)\s+(.+?)\s+({NUMBER}) dBc/Hz\s*$")
 CARRIER_LINE = re.compile(rf"^carrier at code \d+, Vtune ({NUMBER}) V: ({NUMBER}) MHz\s*$")
 BLOCK_LINE = re.compile(rf"^Vtune ({NUMBER}) V: slow ({NUMBER}), total ({NUMBER}) dBc/Hz\s*$")
@@ -113,10 +120,7 @@ BLOCK_LINE = re.compile(rf"^Vtune ({NUMBER}) V: slow ({NUMBER}), total ({NUMBER}
 
 def read_breakdown(path):
     """The phase-noise estimate's sources at the Vtune point that sets pn_1mhz_dbc."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     fast, blocks, sweep = [], {}, {}
     fast_total = None
     fast_vtune = None
@@ -191,10 +195,7 @@ MODEL_POINT = re.compile(rf"^(fit point|point): code (\d\d) vtune ({NUMBER}) rin
 
 def read_model(path):
     """Each code's fitted law and its ring points (Vtune, MHz, checked or fitted) from the model bench."""
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error}")
+    lines = read_lines(path)
     laws, points = {}, {}
     for line in lines:
         law = LAW_LINE.match(line)

@@ -7,26 +7,7 @@ module fcount_model_tb;
   localparam int  LOCK_CYCLES = 100;   // ref_clk cycles allowed from en to locked
   localparam int  OFF_CYCLES = 5;      // en low between band codes
 
-  logic        en = 1'b0;
-  logic        test_en = 1'b0;
-  logic [1:0]  band = 2'b01;
-  real         vtune = 0.9;
-  logic        div_clk;
-  real         carrier_hz;
-  real         swing_vpp;
-  real         det_out;
-  logic        locked;
-  logic        ref_clk = 1'b0;
-  logic        rst_n = 1'b0;
-  logic        start = 1'b0;
-  logic [9:0]  window = WINDOW;
-  logic [15:0] limit_low = 16'd0;
-  logic [15:0] limit_high = 16'hffff;
-  logic [15:0] count;
-  logic        done;
-  logic        pass;
-  logic        too_low;
-  logic        too_high;
+  `include "belcross_model_pins.svh"
 
   int  failures = 0;
   int  seed = 5;
