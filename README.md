@@ -179,7 +179,11 @@ phase-noise estimate kicks 8 phases instead of 16, a model that misses its ring 
 after its check (so its fault costs about 5 minutes a corner), and the start-up noise
 kick steps every 20 ps instead of 10 ps, which halved the start-up runs
 (doc/notes/startup.md). The run before the model, at commit e599dab, took 35.6 minutes
-and 216.9 core-minutes.
+and 216.9 core-minutes. The last CI run, on a clean clone of commit 178640f (which changes
+only testbench declarations, a file reader in plots.py and docs against b08f72f), took
+39.4 minutes and 216.9 core-minutes and ended in the same verdicts: SIGNOFF PASS for
+ring.toml and belcross.toml, SIGNOFF OPEN for crossings.toml with settle_error_low_rc at
+0.529%.
 
 Each bench's time in that run, as the wall time of one run while the other cores ran
 other benches (from its run folder):

@@ -211,4 +211,4 @@ The lock times come from an enable run at code 01, vtune 0.9 V, and are counted 
 
 - Only the active ring's four leaves are drawn. ring_bias, the tank, the dampers, the corner star, the detector, the clock path and the top level are not, and the ring's floor plan is not placed.
 - The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.527%), where the RC pulse timer is shortest (doc/notes/crossings.md).
-- settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run, inside the row but not held by one.
+- settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run of a copy of the startup bench (extracted ring, attempt 4 of doc/notes/crossings.md, before the 140 kohm timer), inside the row but not held by one.

@@ -187,7 +187,7 @@ R x C, which would change the architecture and was not tried. settle_error_low_r
 in signoff/pending with attempt 5's figure. The same two changes also lower the settling
 error at the nominal setting (code 01, Vtune 0.9 V) at ss_cold from 0.554% to 0.459%
 (attempt 4, 20 ps kick, a copy of the startup bench with the enable and reference runs
-moved to that setting, seeded runs left out), which settle_error, judged at code 11 and
+moved to that setting, seeded runs left out, drawn leaves extracted), which settle_error, judged at code 11 and
 0.2 V, does not cover.
 
 ## Desired-mode gain at fast, hot, high-R, high-C

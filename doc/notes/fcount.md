@@ -73,13 +73,13 @@ The behavioural cases are:
 
 The model bench uses the production window throughout. It measures the macro disabled first, which must read 0 and too_low within W + 8 cycles. It then enables the macro at each band code, waits at most 100 cycles for locked, and measures at Vtune 0.2, 0.5, 0.9 and 1.6 V. The expected count is carrier_hz / 16 x 2.56 us, and the limits are placed inside, under and over it in turn. It runs three times, on the plan's tank (1.92 nH) and with the inductance set to 2.61 nH and 1.47 nH. Together the runs reach 1978 to 3020 MHz, and logic.sh fails the bench if they do not span 2000 to 3000 MHz.
 
-The model's +model_params reader selects each name with a case on a string, and under Icarus 13 every name takes the first branch (inductance_h), with a vvp error in the log. The bench therefore leaves +model_params alone and writes the inductance into the model from its own plusarg (`+inductance_h=`).
+The bench needs only the tank inductance of each run, so it writes it into the model from its own plusarg (`+inductance_h=`) rather than a parameter file.
 
 tests/logic/fcount_reset_tb.sv holds rst_n low with every input unknown, then releases it with random inputs and running clocks, and counts the outputs still unknown 20 cycles later.
 
 | Run | failures | reset_unknowns |
 |---|---|---|
-| logic bench, Icarus 13 | 0 | 0 |
+| `sh scripts/logic.sh` (RTL, Icarus 13) | 0 | 0 |
 | with tests/faults/window_counter_short.patch | 217 | 0 |
 | with the earlier sample at S0 + 6 + W | 17 | 0 |
 | on a copy without the reset of count | 2 | 1 |

@@ -45,7 +45,8 @@ The bench runs at every corner:
 - the detector bench's deck for the detector line;
 - the phase-noise estimate with the estimator's own functions, at 8 kick phases instead of
   the pnoise bench's 16, for jitter_c (at tt, -118.18 dBc/Hz against the pnoise bench's
-  -118.47 in the CI run of e599dab; one `signoff sim` run of the model bench);
+  -118.47 in the CI run of e599dab; one `signoff sim` run of the model bench; both on
+  the extracted ring, estimates);
 - the production window (128 ref_clk cycles) at every code at 0.9 V, printing count_error
   against the model's carrier.
 
@@ -59,7 +60,9 @@ extracted ring of the CI run of 1a8abf1), so the model sits about 0.24% under th
 converged carrier. Fit and check points share the step, so the agreement is not affected.
 
 The enable run's carrier is steady after about 110 ns but sits above the settled start.
-At tt it held 2528.6 MHz from 110 to 170 ns, 0.46% above the converged settled start,
+At tt it held 2528.6 MHz from 110 to 170 ns, 0.46% above the converged settled start
+(one `signoff sim` run of the model bench at tt, extracted ring, before the band-switch
+and settling changes),
 because the varactor channels still carry the tank's common-mode step behind their
 246 kohm resistors (the same cause as the settling crossing in doc/notes/crossings.md).
 The model therefore locks to its own last value in the enable run, and prints the offset
@@ -98,3 +101,20 @@ the production-window counts lay within -0.70 to +0.46 of the model's frequency.
 fitted parameters of every corner are in the datasheet. In the same run the planted fault
 stopped the bench after its check at every corner, with check errors of 0.83 to 1.23%
 (1.23% at ss_cold, which fails the row) and fit residuals of 1.13 to 2.16%.
+
+## Failures met
+
+- The first enable run read the carrier still 0.70% off the settled point at 170 ns at tt
+  (one `signoff sim` run, extracted ring), and the bench stopped. Part of it is the
+  10 ps step of the points (0.24% low), the rest the channels' slow tail. Lock is now
+  taken against the enable run's own last carrier, with the offset printed.
+- Icarus matched every parameter name to the first branch of a `case` on a string, so
+  every value went into inductance_h. The reader now uses an if chain.
+- The reader took the band code from a name's last character unchecked (c_min_f_7 was
+  dropped and c_min_f_x overwrote code 0) and accepted a short or long last line. It now
+  needs _0 to _3 and reads line by line with $fgets, refusing anything but a name and a
+  value. tests/test_model.py keeps both cases.
+- fit_law let a NaN frequency through to lstsq, which raised outside InputError. It now
+  refuses any frequency that is not finite and positive.
+- The detector's points were read from the log's text as if it were a path. They are now
+  read from detector.log in the run folder.
