@@ -1,4 +1,4 @@
-* prescaler: loop EMF through cml_buffer, two cml_divider, cml_to_cmos and two tspc_divider to div_clk
+* prescaler: loop EMF through cml_buffer, cml_divider_first and _second, cml_to_cmos and two tspc_divider to div_clk
 
 * SUPPLIES
 * Each block draws through its own meter.
@@ -32,8 +32,8 @@ lloopn loopn inn 0.5n
 
 * CHAIN
 xbuffer vdd_buffer 0 vbn inp inn ct clk_p clk_n cml_buffer
-xdiv1 vdd_div1 0 vbn clk_p clk_n div1_p div1_n cml_divider
-xdiv2 vdd_div2 0 vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
+xdiv1 vdd_div1 0 vbn clk_p clk_n div1_p div1_n cml_divider_first
+xdiv2 vdd_div2 0 vbn div1_p div1_n div2_p div2_n cml_divider_second
 xconvert vdd_convert 0 vbn en div2_p div2_n cmos4 cml_to_cmos
 xtspc1 vdd_tspc 0 cmos4 cmos8 tspc_divider
 xtspc2 vdd_tspc 0 cmos8 div_clk tspc_divider

@@ -13,7 +13,7 @@ xdummy3 vdd 0 a3 b3 detector_dummy
 xbuffer vdd 0 vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
 cpin_p clk_p 0 50f
 cpin_n clk_n 0 50f
-xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider
+xdiv1 vdd 0 vbn clk_p clk_n div1_p div1_n cml_divider_first
 cdiv1_p div1_p 0 20f
 cdiv1_n div1_n 0 20f
 cvbn vbn 0 3p

@@ -12,8 +12,8 @@ xdummy3 vdd vss a3 b3 detector_dummy
 
 * CLOCK PATH
 xbuffer vdd vss vbn loop_p loop_n loop_ct clk_p clk_n cml_buffer
-xdiv1 vdd vss vbn clk_p clk_n div1_p div1_n cml_divider
-xdiv2 vdd vss vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
+xdiv1 vdd vss vbn clk_p clk_n div1_p div1_n cml_divider_first
+xdiv2 vdd vss vbn div1_p div1_n div2_p div2_n cml_divider_second
 xconvert vdd vss vbn en div2_p div2_n cmos4 cml_to_cmos
 xtspc1 vdd vss cmos4 cmos8 tspc_divider
 xtspc2 vdd vss cmos8 div_clk tspc_divider

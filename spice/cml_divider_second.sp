@@ -1,7 +1,4 @@
-.subckt cml_divider vdd vss vbn clkp clkn outp outn fingers=75 length=2.25
-* fingers is the number of mirror diode units (w=2 l=1, 10 uA each) in each
-* latch tail, and length sets the load resistors for 0.6 V of swing (75 and
-* 2.25 for 0.75 mA and 800 ohm, 50 and 4.0 for 0.5 mA and 1.2 kohm).
+.subckt cml_divider_second vdd vss vbn clkp clkn outp outn
 
 * MASTER LATCH
 xm1 mtrack clkp mtail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -10,9 +7,9 @@ xm3 mn outn mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xm4 mp outp mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm5 mn mp mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10 um, since narrower pairs left the loop at its balanced point
 xm6 mp mn mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m={fingers} mult={fingers} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr1 vdd mp vss sky130_fd_pr__res_high_po w=1.41 l={length}
-xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l={length}
+xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 50 units, 0.5 mA a latch, enough at half the carrier
+xr1 vdd mp vss sky130_fd_pr__res_high_po w=1.41 l=4.0 ; 1.2 kohm, 0.6 V of swing
+xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 
 * SLAVE LATCH
 xm8 strack clkn stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -21,9 +18,9 @@ xm10 outn mp strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 xm11 outp mn strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm12 outn outp shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm13 outp outn shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m={fingers} mult={fingers} ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l={length}
-xr4 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l={length}
+xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=50 mult=50 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=4.0
+xr4 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=4.0
 
 * WIRE LOADS
 cw_mtail mtail vss 4f
@@ -39,4 +36,4 @@ cw_outn outn vss 5f
 cw_clkp clkp vss 3f
 cw_clkn clkn vss 3f
 
-.ends cml_divider
+.ends cml_divider_second
