@@ -26,18 +26,4 @@ xm16 out ab np vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.
 xm17 out ab vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm18 out enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-cw_inp inp vss 3f
-cw_inn inn vss 3f
-cw_tail tail vss 3f
-cw_da da vss 3f
-cw_db db vss 3f
-cw_nd nd vss 2f
-cw_amp amp vss 3f
-cw_en en vss 2f
-cw_enb enb vss 3f
-cw_ab ab vss 2f
-cw_np np vss 1f
-cw_out out vss 4f
-
 .ends cml_to_cmos

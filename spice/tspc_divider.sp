@@ -21,15 +21,4 @@ xm11 a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 xm12 out a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 fF at the pin in about 100 ps
 xm13 out a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=10.58 ps=10.58
 
-* WIRE LOADS
-cw_clk clk vss 3f
-cw_s1 s1 vss 0.5f
-cw_x x vss 1f
-cw_y y vss 1f
-cw_s2 s2 vss 0.5f
-cw_qb qb vss 2f
-cw_s3 s3 vss 0.5f
-cw_a a vss 1f
-cw_out out vss 3f
-
 .ends tspc_divider
