@@ -96,14 +96,17 @@ save v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xrin
 
 * ENABLE RUN
 * Code 11 at its low end, the slowest start; en steps at 5 ns. The nominal
-* run reaches 170 ns for the settling check at 150 ns. A mismatch sample reads
-* no settling figure and stops at 120 ns, which still reads a start of up to
-* 116 ns (a later one fails the row).
+* run reaches 170 ns for the settling check at 150 ns, and reads its carrier
+* with a 5 ps step, the converged step at tt. A mismatch sample reads no
+* carrier and stops at 120 ns, which still reads a start of up to 116 ns (a
+* later one fails the row).
 set enable_stop = 170n
 set level_from = 130n
+set enable_step = 5p
 if $mismatch_text > 0.5
   set enable_stop = 120n
   set level_from = 80n
+  set enable_step = 20p
 end
 alterparam en_level=0
 alterparam en_delay=5n
@@ -111,7 +114,7 @@ alterparam code1=1
 alterparam code0=1
 alterparam vtune_v=0.2
 reset
-tran 5p $enable_stop 0 20p
+tran 5p $enable_stop 0 $enable_step
 meas tran tank_level avg v(a0) from=$level_from to=$enable_stop
 if tank_level < 0.2
   echo "error: no tank level at the end of the enable run"
@@ -142,7 +145,7 @@ else
   alterparam seed_b3=-0.2
   alterparam settle_force=1
   reset
-  tran 5p 40n 0 20p
+  tran 5p 40n 0 5p
 
   * The enable run's tank level carries its own slow bias error, so the settled run is
   * repeated once from its own level.
@@ -154,7 +157,7 @@ else
   alterparam tank_mean=$&settled_level
   destroy all
   reset
-  tran 5p 40n 0 20p
+  tran 5p 40n 0 5p
   linearize
   wrdata settled.dat v(a0) v(b0) v(a1) v(b1) v(a2) v(b2) v(a3) v(b3) v(xring.xnetwork.m0) v(xring.xnetwork.m1) v(xring.xnetwork.m2) v(xring.xnetwork.m3)
   destroy all

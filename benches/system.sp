@@ -90,7 +90,7 @@ is_b3 xtop.b3 0 pwl(0 0 20p 0 30p {seed_q/10p} 40p 0)
 ikick1 0 xtop.xdiv1.mp pwl(0 0 10p 0 20p 2m 30p 0)
 ikick2 0 xtop.xdiv2.mp pwl(0 0 10p 0 20p 2m 30p 0)
 
-.save v(clk_p) v(clk_n) v(div_clk) i(vdd) v(done) v(pass) v(gate)
+.save v(clk_p) v(clk_n) v(div_clk) i(vdd) v(done) v(pass) v(gate) v(ref_clk) v(start)
 .save v(count15) v(count14) v(count13) v(count12) v(count11) v(count10) v(count9) v(count8)
 .save v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .save v(xtop.a0) v(xtop.xring.xcore0.gate_p) v(xtop.xring.vgn)
@@ -138,12 +138,16 @@ echo "tank_mean_v = $&tank_level"
 
 * MAIN RUN
 * Nothing before 40 ns is kept. The counter leaves reset at 20 ns and its
-* gate opens at 140 ns.
+* gate opens at 140 ns. The carrier of the whole macro moves by 0.29% from a
+* 5 ps to a 2.5 ps step, and by 0.05% from 2.5 to 1.25 ps, so the run takes
+* 2.5 ps. Its points then lie closer than six digits of time, and the tables
+* are written with more.
 alterparam tank_mean = $&tank_level
 alterparam settle_force=1
 alterparam seed_q=0.8p
 reset
-tran 10p 420n 40n 20p
+set numdgt = 12
+tran 10p 420n 40n 2.5p
 let last = length(time) - 1
 
 * CARRIER
@@ -265,7 +269,9 @@ let channel_offset_mv = 1000 * (channel_mean - channel_line_mean)
 echo "channel_offset_mv = $&channel_offset_mv"
 
 * WAVEFORMS
+* window.dat feeds the second window count, by ref_clk edges, in scripts/window.py.
 wrdata system.dat v(clk_p,clk_n) v(div_clk)
+wrdata window.dat v(ref_clk) v(start) v(div_clk)
 quit 0
 .endc
 .end

@@ -9,7 +9,8 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LEAVES = ["core_pair", "varactor_pair", "band_bank", "tail_mirror"]
+LEAVES = ["core_pair", "varactor_pair", "band_bank", "tail_mirror",
+          "cml_buffer", "cml_divider_first", "cml_divider_second", "cml_to_cmos", "tspc_divider"]
 PIXELS_PER_UM = 6
 LAYERS = {  # (layer, datatype): colour, drawn bottom to top
     (64, 20): 0x9999ff,  # nwell

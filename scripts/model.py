@@ -16,6 +16,7 @@ CHECK_V = [0.27, 0.34, 0.62, 0.9, 1.18, 1.46]
 NOMINAL_V = 0.9
 SETTLE = 20e-9
 READ = 6e-9
+CARRIER_STEP = 5e-12       # the step whose carrier lies within 0.05% of a 2.5 ps run's at tt
 ENABLE_AT = 5e-9
 ENABLE_STOP = 170e-9
 LOCK_TOLERANCE = 0.005
@@ -59,7 +60,8 @@ def ring_points(bench, code, volts):
     control = [f"alterparam code1={code[0]}", f"alterparam code0={code[1]}"]
     for index, vtune in enumerate(volts):
         control += [f"alterparam vtune_v={vtune}", "reset",
-                    pnoise.transient_control(f"{name}_{index}", stop, ["a0", "b3"]), "destroy all"]
+                    pnoise.transient_control(f"{name}_{index}", stop, ["a0", "b3"], CARRIER_STEP),
+                    "destroy all"]
     bench.run(name, "", "\n".join(control))
     points = {}
     for index, vtune in enumerate(volts):
