@@ -37,16 +37,16 @@ vtest test_en 0 0
 
 * NOISE KICK
 * Seeded gaussian current into every tank node, scaled from the quiet ring's .noise.
-* Its 20 ps samples keep it white to 25 GHz, far past the carrier; 10 ps samples
-* forced twice as many steps and doubled the run time.
-ik_a0 0 a0 dc 0 ac 1 trrandom(2 20p 0 {kick_sigma} 0)
-ik_b0 0 b0 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_a1 0 a1 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_b1 0 b1 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_a2 0 a2 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_b2 0 b2 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_a3 0 a3 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
-ik_b3 0 b3 dc 0 trrandom(2 20p 0 {kick_sigma} 0)
+* Its 40 ps samples keep it white to 12.5 GHz, five times the carrier and past
+* every parasitic mode; with 20 ps samples the nominal run took 38% longer.
+ik_a0 0 a0 dc 0 ac 1 trrandom(2 40p 0 {kick_sigma} 0)
+ik_b0 0 b0 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_a1 0 a1 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_b1 0 b1 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_a2 0 a2 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_b2 0 b2 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_a3 0 a3 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
+ik_b3 0 b3 dc 0 trrandom(2 40p 0 {kick_sigma} 0)
 
 * PATTERN SEED
 * A .ic across the slabs would also set inductor currents, since the slabs are dc shorts,
@@ -87,7 +87,7 @@ if density <= 0
   echo "error: no noise density at the slab end"
   quit 1
 end
-let sigma = density * sqrt(2.5e10)
+let sigma = density * sqrt(1.25e10)
 let sigma_ua = sigma * 1e6
 echo "kick_sigma_ua = $&sigma_ua"
 alterparam kick_sigma = $&sigma

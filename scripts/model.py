@@ -40,14 +40,14 @@ vband1 band1 0 {{code1*vdd}}
 vband0 band0 0 {{code0*vdd}}
 vtest test_en 0 0
 {loaded_ring}
-ik_a0 0 a0 dc 0 ac 1 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_b0 0 b0 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_a1 0 a1 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_b1 0 b1 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_a2 0 a2 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_b2 0 b2 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_a3 0 a3 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
-ik_b3 0 b3 dc 0 trrandom(2 20p 0 {{kick_sigma}} 0)
+ik_a0 0 a0 dc 0 ac 1 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_b0 0 b0 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_a1 0 a1 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_b1 0 b1 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_a2 0 a2 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_b2 0 b2 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_a3 0 a3 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
+ik_b3 0 b3 dc 0 trrandom(2 40p 0 {{kick_sigma}} 0)
 """
 
 
@@ -140,7 +140,7 @@ def enable_run(bench):
     deck_circuit = ENABLE_CIRCUIT.format(enable_at=f"{ENABLE_AT:.3g}", loaded_ring=bench.loaded_ring)
     control = [f"alterparam vtune_v={NOMINAL_V}", "reset",
                "noise v(a0) ik_a0 lin 1 2.5e9 2.5e9", "let density = inoise_spectrum",
-               "let sigma = density * sqrt(2.5e10)", "echo \"kick_sigma = $&sigma\"",
+               "let sigma = density * sqrt(1.25e10)", "echo \"kick_sigma = $&sigma\"",
                "alterparam kick_sigma = $&sigma", "destroy all", "reset",
                pnoise.transient_control("enable", ENABLE_STOP, ["a0", "b3"])]
     deck = "\n".join(["* model enable run", bench.header, bench.netlist, deck_circuit,
