@@ -4,8 +4,12 @@ IVERILOG ?= iverilog
 CONFIG := signoff/belcross.toml
 RING_CONFIG := signoff/ring.toml
 CROSSING_CONFIG := signoff/crossings.toml
+CLOCK_CONFIG := signoff/clock.toml
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LEAVES := core_pair varactor_pair band_bank tail_mirror
+RING_LEAVES := core_pair varactor_pair band_bank tail_mirror
+CARRIER_LEAVES := cml_buffer cml_divider_first cml_divider_second cml_to_cmos tspc_divider
+LEAVES := $(RING_LEAVES) $(CARRIER_LEAVES)
+LAYOUT_PROCEDURES := layout/leaf.tcl layout/mirrored.tcl layout/cml.tcl layout/cmos.tcl
 
 .PHONY: all cosim layout typical test unit logic signoff settle-check crossings clean
 
@@ -22,7 +26,7 @@ $(BUILD)/fcount_cosim.vvp: rtl/fcount.sv rtl/fcount_cosim.sv
 # benches simulate.
 layout: $(foreach leaf,$(LEAVES),$(BUILD)/layout/$(leaf).gds $(BUILD)/layout/$(leaf).spice)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl $(LAYOUT_PROCEDURES)
 	mkdir -p $(BUILD)/layout
 	rm -f $@
 	$(MAGIC) layout/$*.tcl < /dev/null > $(BUILD)/layout/$*.log 2>&1
@@ -46,6 +50,7 @@ logic: all
 
 signoff: all
 	signoff run $(RING_CONFIG)
+	signoff run $(CLOCK_CONFIG)
 	signoff run $(CROSSING_CONFIG)
 	signoff run $(CONFIG)
 
@@ -53,6 +58,7 @@ test: all unit
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 	signoff run $(RING_CONFIG)
+	signoff run $(CLOCK_CONFIG)
 	signoff run $(CROSSING_CONFIG)
 	signoff run $(CONFIG)
 
@@ -75,6 +81,27 @@ crossings: all
 	  done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "missed or not run:$$failed"; exit 1; fi
+
+# First divider's sensitivity curve, as drawn and as schematic. Each run's
+# folder is emptied by the next run, so the script's files are copied out.
+SENSITIVITY_CORNERS := tt ss_hot
+SENSITIVITY_VIEWS := drawn schematic
+SENSITIVITY_RUNS := $(BUILD)/sensitivity
+.PHONY: sensitivity
+
+sensitivity: all
+	rm -rf $(SENSITIVITY_RUNS)
+	for corner in $(SENSITIVITY_CORNERS); do \
+	  for view in $(SENSITIVITY_VIEWS); do \
+	    if [ $$view = schematic ]; then option=--schematic; else option=; fi; \
+	    signoff sim $(LONG) sensitivity --corner $$corner $$option || exit 1; \
+	    run=$(BUILD)/signoff/long.sim.sensitivity/spec/sensitivity/$$corner; \
+	    mkdir -p $(SENSITIVITY_RUNS)/$${corner}_$$view; \
+	    cp $$run/run.log $$run/run.sp $$run/cells.spice $$run/*.dat $(SENSITIVITY_RUNS)/$${corner}_$$view/ || exit 1; \
+	  done; \
+	done
+	python3 scripts/sensitivity.py --plot doc/img/sensitivity.png \
+	  $(foreach corner,$(SENSITIVITY_CORNERS),$(foreach view,$(SENSITIVITY_VIEWS),$(SENSITIVITY_RUNS)/$(corner)_$(view)))
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-* sensitivity: smallest differential sine that cml_divider_first divides by two, against frequency
+* sensitivity: smallest differential sine that cml_divider_first divides by two, against frequency, loaded by the second divider
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -27,7 +27,13 @@ cpin_p clk_p 0 50f
 cpin_n clk_n 0 50f
 
 * DIVIDER
+* The second divider loads the outputs as in the macro, on its own supply so
+* that div_ma stays the first divider's. Unloaded, the curve read 19 to 24%
+* higher over the band.
 xdiv1 vdd_div 0 vbn clk_p clk_n div_p div_n cml_divider_first
+xdiv2 vdda 0 vbn div_p div_n load_p load_n cml_divider_second
+cw_div_p div_p 0 10f
+cw_div_n div_n 0 10f
 eout outd 0 div_p div_n 1
 
 * START KICK

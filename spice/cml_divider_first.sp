@@ -8,8 +8,8 @@ xm4 mp outp mtrack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 p
 xm5 mn mp mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; 10 um, since narrower pairs left the loop at its balanced point
 xm6 mp mn mhold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm7 mtail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=75 mult=75 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 75 units of the mirror diode, 0.75 mA a latch, so it toggles to 3 GHz with margin
-xr1 vdd mp vss sky130_fd_pr__res_high_po w=1.41 l=2.25 ; 800 ohm, 0.6 V of swing
-xr2 vdd mn vss sky130_fd_pr__res_high_po w=1.41 l=2.25
+xr1 vdd mp vss sky130_fd_pr__res_high_po_1p41 l=2.25 ; 800 ohm, 0.6 V of swing
+xr2 vdd mn vss sky130_fd_pr__res_high_po_1p41 l=2.25
 
 * SLAVE LATCH
 xm8 strack clkn stail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
@@ -19,21 +19,7 @@ xm11 outp mn strack vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 
 xm12 outn outp shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm13 outp outn shold vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm14 stail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 m=75 mult=75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=2.25
-xr4 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=2.25
-
-* WIRE LOADS
-cw_mtail mtail vss 4f
-cw_mtrack mtrack vss 2f
-cw_mhold mhold vss 2f
-cw_mp mp vss 5f
-cw_mn mn vss 5f
-cw_stail stail vss 4f
-cw_strack strack vss 2f
-cw_shold shold vss 2f
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_clkp clkp vss 3f
-cw_clkn clkn vss 3f
+xr3 vdd outp vss sky130_fd_pr__res_high_po_1p41 l=2.25
+xr4 vdd outn vss sky130_fd_pr__res_high_po_1p41 l=2.25
 
 .ends cml_divider_first
