@@ -5,7 +5,9 @@ The plan was reviewed before design started, by reading and hand calculation, an
 second review of the plan followed later. The first cut and the plan's drawn stage were
 reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). The model and
 controller stage added rows M1 to M4, found while the model bench, the controller's flow and
-their faults were built. We keep each fault that held for the plan below, with the run or
+their faults were built. Rows DR23 to DR31 come from a review of the finished specification;
+the carrier-path stage closes DR23 and DR24, and the others wait for the bias, phase-noise
+and detector stages. We keep each fault that held for the plan below, with the run or
 test that now covers it. Status is that of the runs named in
 ``README.md``; a covering run that has not been built yet is marked *open* and stands
 in ``signoff/pending``.
@@ -236,6 +238,72 @@ in ``signoff/pending``.
        merged by layout/merge.py, which keeps every net's junction area; 341 devices
        for the ring.
      - ``tests/test_merge.py``; device counts and bench times in the README; fixed
+   * - DR23
+     - The system bench read the carrier with a 20 ps maximum step and the model's points
+       with 10 ps, so the carrier sat under its converged value and settle_error was the
+       difference of two runs that each carried the error.
+     - binding figure biased
+     - Each carrier that a row judges is read at a step whose reading lies within 0.05%
+       of a 2.5 ps run's at tt: 5 ps for the loaded ring (tuning, start-up, model) and
+       2.5 ps for the whole macro, whose carrier at 5 ps sat 0.29% low and drifted.
+     - ``doc/notes/convergence.md`` (10, 5, 2.5 and 1.25 ps at tt); ``system``,
+       ``tuning``, ``startup`` and ``model`` benches at those steps; done
+   * - DR24
+     - count_error compared the count with the div_clk edges seen while the counter's own
+       synchronised gate was high, so a wrong window length, a slipped synchroniser or a
+       lost edge passed it.
+     - row that can hardly fail
+     - The system bench also counts div_clk rising edges between the ref_clk edges
+       S0 + 3 and S0 + 3 + window (scripts/window.py, with its tests).
+     - ``system`` bench, row ``window_count_error`` within one count at every corner; met
+   * - DR25
+     - The phase-noise estimate takes its fast part at 0.9 V and code 01 and adds it to
+       slow parts at other points; at ss only code 00 covers the band.
+     - binding figure from mixed points
+     - The fast part at each reported point, at the covering code of each corner.
+     - open: the phase-noise and interface issue, after the bias change that moves it
+   * - DR26
+     - The tail bias travels as the voltage vtail across the ring, referred to the
+       mirror's own vss, and no bench holds a grid resistance.
+     - breaks the cores' symmetry in a floor plan
+     - A diode and filter at each core, fed by its own current; the ring benches carry
+       an estimated supply grid.
+     - open: the bias and precharge issue (row tail_spread)
+   * - DR27
+     - settle_error is judged at code 11, 0.2 V only, and the RC pulse timer ends before
+       the ring has grown at ss_cold_lowrc.
+     - project row missed at the nominal setting and at a crossing
+     - End the precharge on the ring's own amplitude after a minimum time, with the
+       timer as the bound; judge settle_error at the nominal setting too.
+     - open: the bias and precharge issue; settle_error_low_rc stays in
+       ``signoff/pending``
+   * - DR28
+     - The detector is biased from vbn, which en low pulls down, so a tester cannot read
+       det_out with the ring off and work from the difference.
+     - the test mode needs the die's corner to read a swing
+     - A detector bias that lives with test_en high and en low, and a difference reading.
+     - open: the detector's zero-reading stage, after the phase-noise issue
+   * - DR29
+     - Once the pulse ends, the lvt bypass switch's p+ drain follows the nfet gate above
+       its well on vgn and forward-biases at 85 C.
+     - a substrate injector the models leave out
+     - Tie the well above the gate's crest and widen the switches for the body effect;
+       print the drain current at ff, 85 C.
+     - open: the bias and precharge issue
+   * - DR30
+     - The datasheet gives a PLL designer no Kvco at the lock point, pushing, vtune
+       capacitance and leakage, current with en low or drift over temperature.
+     - the macro cannot be designed into a loop from its datasheet
+     - A PLL interface table, each figure from a named run, with Kvco after a step and
+       settled.
+     - open: the phase-noise and interface issue, after the bias change
+   * - DR31
+     - With en tied high the timer runs from the start of the supply ramp, ends before the
+       lines are set, and the ring stays off for microseconds.
+     - the ring does not start after a power-up with en tied high
+     - Hold the timer empty until the supply is in range and iref is present; a power-up
+       bench with 0.5 and 10 us ramps.
+     - open: the bias and precharge issue (row powerup_time)
    * - M1
      - The plan's model fault, a varactor bias on the wrong rail, only shifts, splits or
        flattens the C-V step, and the model is refitted on the faulty ring at every run,
