@@ -54,12 +54,27 @@ signoff: all
 	signoff run $(CROSSING_CONFIG)
 	signoff run $(CONFIG)
 
+# The three smaller configurations leave most cores idle alone, so they run
+# side by side on shares of the machine's cores before the macro's.
+CORES := $(shell nproc)
+CLOCK_CORES := $(shell echo $$(( $(CORES) / 2 > 0 ? $(CORES) / 2 : 1 )))
+CROSSING_CORES := $(shell echo $$(( $(CORES) * 3 / 8 > 0 ? $(CORES) * 3 / 8 : 1 )))
+
+.PHONY: signoff-ring signoff-clock signoff-crossings
+
+signoff-ring:
+	signoff run -j 1 $(RING_CONFIG)
+
+signoff-clock:
+	signoff run -j $(CLOCK_CORES) $(CLOCK_CONFIG)
+
+signoff-crossings:
+	signoff run -j $(CROSSING_CORES) $(CROSSING_CONFIG)
+
 test: all unit
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
-	signoff run $(RING_CONFIG)
-	signoff run $(CLOCK_CONFIG)
-	signoff run $(CROSSING_CONFIG)
+	$(MAKE) --no-print-directory -j 3 --output-sync=target signoff-ring signoff-clock signoff-crossings
 	signoff run $(CONFIG)
 
 # RUNS OUTSIDE CI

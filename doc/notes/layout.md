@@ -18,6 +18,26 @@ Sizes, areas and wiring capacitance are the figures of `signoff run signoff/ring
 
 The pictures are made by layout/picture.py from the GDS files.
 
+## Carrier path
+
+The five leaves of the carrier path are drawn in the same way: cml_buffer, cml_divider_first, cml_divider_second, cml_to_cmos and tspc_divider, whose two instances share one leaf. The CML leaves take their shared procedures from layout/cml.tcl and the CMOS ones from layout/cmos.tcl, and every script takes the basic ones from layout/leaf.tcl. Each leaf's floor plan, matching and checks are in its own note (layout_cml_buffer.md, layout_cml_divider.md, layout_cml_to_cmos.md, layout_tspc_divider.md).
+
+| Leaf | Size (um) | Area (um2) | Fingers extracted | Devices merged | Wiring (fF) |
+|---|---|---|---|---|---|
+| cml_buffer | 184.7 x 57.3 | 10,578 | 178 | 13 | 420 |
+| cml_divider_first | 197.6 x 60.1 | 11,884 | 200 | 24 | 356 |
+| cml_divider_second | 133.1 x 63.6 | 8,472 | 150 | 23 | 281 |
+| cml_to_cmos | 44.0 x 13.4 | 590 | 65 | 20 | 98 |
+| tspc_divider | 8.0 x 11.2 | 90 | 13 | 13 | 21 |
+
+Areas and wiring capacitance are figures of `signoff run signoff/clock.toml` (SIGNOFF PASS, run on commit f962b18); finger and device counts are those of the netlists that `make layout` writes. The CML leaves are long and flat because each tail's units stand in one row, the master's and slave's interleaved. The differential nets that must match are mirrored about each leaf's axis and agree within 0.09 fF after extraction (clkp and clkn, mp and mn, outp and outn in the dividers, inp and inn and the outputs in the buffer and the converter), as each leaf's note lists.
+
+signoff/clock.toml checks the five leaves (DRC, LVS, extraction) and holds one row on the carrier path alone: the prescaler bench, 0.3 Vpp loop EMF at 2.0 to 3.0 GHz through the buffer, both dividers, the converter and both TSPC stages, which must divide by exactly 16 with div_clk above 90% and below 10% of vdd. The first divider enters that row from signoff's own extraction, finger by finger, since signoff refuses a merged netlist that does not match its schematic and a layout fault would then never reach the simulation. The divider_clock_crossed fault joins the first divider's slave clock trees to the opposite clock links in its drawing, so the slave tracks with the master; LVS fails on it, and the row reads 5 carrier cycles a div_clk period at tt instead of 16.
+
+| cml_buffer | cml_divider_first | cml_divider_second | cml_to_cmos | tspc_divider |
+|---|---|---|---|---|
+| ![cml_buffer](../img/layout_cml_buffer.png) | ![cml_divider_first](../img/layout_cml_divider_first.png) | ![cml_divider_second](../img/layout_cml_divider_second.png) | ![cml_to_cmos](../img/layout_cml_to_cmos.png) | ![tspc_divider](../img/layout_tspc_divider.png) |
+
 ## Simulation netlist
 
 Magic writes one device a finger, which would take the ring from about 170 devices to over 3,000 and the start-up and noise benches past their run limits. layout/extract.tcl extracts each leaf flat with coupling capacitance, one device a finger, and layout/merge.py merges the fingers of one model and size on the same nets into one line with m and mult set to the count, as the schematics write repeated kit devices. The result is the leaf's `extracted` netlist in both configurations. signoff matches it against the schematic and against its own Magic extraction on every run.

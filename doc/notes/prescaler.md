@@ -5,21 +5,21 @@ The clock path reads the pick-up loop with a resistor-loaded CML buffer, which d
 | Block | Instance in the chain | Tail | Load |
 |---|---|---|---|
 | cml_buffer | one | 140 units | 600 ohm |
-| cml_divider, first | `fingers=75 length=2.25` (defaults) | 75 units a latch | 800 ohm |
-| cml_divider, second | `fingers=50 length=4.0` | 50 units a latch | 1.2 kohm |
+| cml_divider_first | one | 75 units a latch | 800 ohm |
+| cml_divider_second | one | 50 units a latch | 1.2 kohm |
 | cml_to_cmos | one | 30 units | pfet mirrors |
 | tspc_divider | two | none | inverter pair at the output |
 
 The buffer's centre tap (ct) is held one replica Vgs above a resistor drop. The replica runs at the input pair's current density, and the ratio of the two poly resistors sets the tail voltage, so the tap follows the threshold over corners. A 1.8 pF MIM decouples the tap and a second one sits on the tail node.
 
-The cml_divider takes two parameters, the number of tail units (fingers) and the load length, because the two instances run at different currents with the same 0.6 V swing. Its port list is unchanged.
+The two dividers run at different currents with the same 0.6 V swing. They were one cml_divider with the tail units and the load length as parameters until the path was drawn. A drawn leaf has one layout, so they are now two subcircuits without parameters, drawn by one procedure (doc/notes/layout_cml_divider.md). Every block of the path is drawn, and the benches simulate the merged extraction of each leaf.
 
 ## Chain
 
 ```
 xbuffer vdd vss vbn inp inn ct clk_p clk_n cml_buffer
-xdiv1 vdd vss vbn clk_p clk_n div1_p div1_n cml_divider
-xdiv2 vdd vss vbn div1_p div1_n div2_p div2_n cml_divider fingers=50 length=4.0
+xdiv1 vdd vss vbn clk_p clk_n div1_p div1_n cml_divider_first
+xdiv2 vdd vss vbn div1_p div1_n div2_p div2_n cml_divider_second
 xconvert vdd vss vbn en div2_p div2_n cmos4 cml_to_cmos
 xtspc1 vdd vss cmos4 cmos8 tspc_divider
 xtspc2 vdd vss cmos8 div_clk tspc_divider
@@ -31,9 +31,9 @@ A CML master-slave pair has a balanced equilibrium, and a symmetric clock does n
 
 Until this change one master load resistor (xr2) was 3% long to break the symmetry inside the netlist. A product netlist carries no deliberate imbalance, so the kick moved to the benches. In one check at tt with the kick removed, the matched netlist also divided by 16 at every frequency. The kick keeps the start from resting on numerical noise.
 
-## Results
+## Results on the schematic
 
-All figures come from the schematic, in the prescaler bench with 0.3 Vpp differential EMF, at 2.0, 2.25, 2.5, 2.75 and 3.0 GHz, with the w=2 l=1 tail units, matched loads and the start kick (`signoff sim signoff/belcross.toml prescaler --corner CORNER`).
+The figures in this section come from the schematic with its estimated wire loads, before the path was drawn, in the prescaler bench with 0.3 Vpp differential EMF, at 2.0, 2.25, 2.5, 2.75 and 3.0 GHz, with the w=2 l=1 tail units, matched loads and the start kick (`signoff sim signoff/belcross.toml prescaler --corner CORNER`).
 
 | Corner | divide_count | div_high_pct, lowest | div_low_pct, highest | clk_vpp, lowest | idd_ma |
 |---|---|---|---|---|---|
@@ -69,6 +69,6 @@ A working deck outside the project read the sink currents alone at tt and 2.5 GH
 ## Open points
 
 - With en low the TSPC nodes are dynamic and float. An operating point with en low showed 19 uA in the two TSPC cells and none elsewhere.
-- The hold and track sizes in cml_divider are shared by both instances, so the second divider carries more capacitance than it needs.
-- Only the listed corners and nominal devices were run, and no mismatch run was made. ss_hot needs a rerun with the new tail units.
+- The hold and track sizes are the same in both dividers, so the second divider carries more capacitance than it needs.
+- Only the listed corners and nominal devices were run, and no mismatch run was made.
 - The buffer's enable switch (xm5) is still one w=10 l=0.5 device on vbn. It works in triode and sets no current, so it was left as it is.

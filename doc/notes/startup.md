@@ -81,3 +81,24 @@ from the crossing survey):
 The start times are unchanged. The settling figure moves by up to 0.2 points with the
 kick's realisation, since it depends on how far the ring has grown when the enable pulse
 ends, so we read it as good to about 0.2% and keep the 0.5% row as it is.
+
+## Carrier step and a coarser kick
+The settling figure compares two carriers, so both are now read at 5 ps, the step at
+which the loaded ring's carrier lies within 0.05% of a 2.5 ps run's
+(doc/notes/convergence.md). Only the nominal run's enable run and its settled reference take the
+fine step; a mismatch sample reads no carrier and keeps 20 ps. To pay for it the noise
+kick now changes every 40 ps instead of 20 ps, with its sigma scaled by sqrt(1.25e10),
+so its density is unchanged and it stays white to 12.5 GHz, five times the carrier.
+The model bench's enable run takes the same kick. One nominal run at tt for each
+(`signoff sim`, startup, --samples 0, scratch copies of the deck, carrier path on the
+schematic, wall times while other simulations ran):
+
+| Carrier step | Kick step | startup_ns | carrier at 150 ns (MHz) | settled (MHz) | settle_error_pct | Run (min) |
+|---|---|---|---|---|---|---|
+| 20 ps | 20 ps | 61 | 2136.1 | 2138.4 | 0.110 | 3.4 |
+| 5 ps | 20 ps | 61 | 2138.0 | 2140.1 | 0.099 | 3.6 |
+| 5 ps | 40 ps | 63 | 2137.2 | 2140.0 | 0.132 | 2.6 |
+
+The carriers rose by about 0.09% with the finer step, as the convergence runs predict.
+The start moved by 2 ns and the settling figure by 0.03 points with the kick's new
+realisation, inside the 0.2 points we already read it to.

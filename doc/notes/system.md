@@ -13,6 +13,14 @@ The system bench runs the whole macro as transistors, one instance of `belcross`
 
 The counter runs with window 8 and limits 20 and 30, so a carrier near 2.5 GHz gives about 25 counts and pass high. done rises near 380 ns and the run ends at 420 ns.
 
+## Second window count
+
+count_error compares the count with the div_clk edges that ngspice sees while the counter's own synchronised gate is high, so it cannot see a window of the wrong length, a slipped synchroniser or an edge lost in the bridge. The bench also writes ref_clk, start and div_clk to window.dat, and scripts/window.py counts the div_clk rising edges between the ref_clk edges that open and close the window, S0 + 3 and S0 + 3 + window, where S0 is the first ref_clk edge after start rises. window_count_error is the count less that number, as a magnitude, and its row holds it within one count at every corner. With start at 65 ns the window runs from the edge at 140 ns to the one at 300 ns, and a carrier near 2.5 GHz puts 25 div_clk edges in it. The counter's own synchroniser delays its window by two div_clk periods at both ends, so the two counts may differ by one. tests/test_window.py checks the window's edges against a synthetic run, a window of 16 against one of 8, rising against falling div_clk edges, a start after a ref_clk edge, and missing or garbled input.
+
+## Time step
+
+The main run steps at 2.5 ps at most. The whole macro's carrier read 0.29% low at 5 ps and drifted by 1.35 MHz every 40 ns, against 0.048% under a 1.25 ps run at 2.5 ps (doc/notes/convergence.md). The run's points then lie closer than six significant digits of time, and the waveform tables are written with twelve.
+
 ## Settled start
 
 The ring starts from its settled state with en high in the operating point. The eight slab ends are held at the oscillating tank mean through the operating point and released at about 15 ps, and a 0.8 pC impulse on every end (A ends up, B ends down) starts the desired mode. The MIM-coupled nodes (nfet gates and varactor channels) then begin charged as they are in the settled oscillation.

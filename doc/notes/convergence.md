@@ -1,0 +1,69 @@
+# Carrier convergence
+
+Every carrier that a row judges is read from the zero crossings of a transient, so its
+error follows ngspice's maximum time step. With the trapezoidal rule the error falls
+roughly as the square of the step and reads the carrier low. We ran the carrier at tt,
+code 01, Vtune 0.9 V at 10, 5, 2.5 and 1.25 ps, on the loaded ring alone and on the whole
+macro, and took as converged the step whose reading lies within 0.05% of the 2.5 ps
+reading. Every figure here comes from the extracted ring leaves with the rest of the macro
+on the schematic, before the carrier path was drawn.
+
+## Loaded ring
+
+The ring with its loads (benches/loaded_ring.inc) from the settled start, as the tuning,
+start-up and model benches run it. Carrier in each 10 ns window from the start, in MHz
+(scratch command bench build/scratch/conv_ring.py, one `signoff sim` at tt for each step):
+
+| Window (ns) | 10 ps | 5 ps | 2.5 ps | 1.25 ps |
+|---|---|---|---|---|
+| 10 to 20 | 2508.340 | 2512.628 | 2513.742 | 2514.083 |
+| 20 to 30 | 2504.553 | 2508.971 | 2510.075 | 2510.467 |
+| 30 to 40 | 2503.383 | 2507.896 | 2508.992 | 2509.427 |
+| 40 to 50 | 2502.941 | 2507.544 | 2508.639 | 2509.110 |
+| 100 to 110 | 2501.917 | 2506.989 | 2508.113 | 2508.775 |
+
+- At 40 ns the 5 ps reading is 1.10 MHz (0.044%) under the 2.5 ps one, and the 2.5 ps
+  reading 0.47 MHz (0.019%) under the 1.25 ps one. 5 ps is the converged step for the
+  ring benches. The error grows as the square of the carrier, so at the top of the band
+  plan (about 2.9 GHz) the same step would read about 0.06% low.
+- From 10 ns to 40 ns the carrier falls by 0.19% as the swing and the coupled nodes settle,
+  and after 40 ns it drifts down by 0.003% every 10 ns at 5 ps, as the channel line vch
+  settles (1.49233 V at 20 ns, 1.49189 V at 110 ns).
+
+## Whole macro
+
+The system bench (benches/system.sp: the whole macro with the counter, settled start, the
+carrier read over 600 cycles of clk_p less clk_n from 100 ns), with only the main run's
+maximum step changed (scratch copies, one `signoff sim` at tt each):
+
+| Step | Carrier (MHz) | 40 to 80 ns | 360 to 400 ns | Run (min) |
+|---|---|---|---|---|
+| 10 ps | 2500.55 | 2504.00 | 2496.80 | 2.2 |
+| 5 ps | 2501.87 | 2507.21 | 2496.47 | 3.7 |
+| 2.5 ps | 2509.05 | 2510.35 | 2507.85 | 6.6 |
+| 1.25 ps | 2510.25 | 2510.94 | 2509.64 | 12.7 |
+
+Run times are wall times on a machine that ran three to six other simulations at the time.
+
+- The whole macro does not converge like the ring alone. At 10 and 5 ps its carrier drifts
+  down by 0.9 and 1.35 MHz every 40 ns, against 0.3 MHz at 2.5 ps and 0.16 MHz at
+  1.25 ps, and the 5 ps reading is 0.29% under the 2.5 ps one. A copy with test_en low
+  drifted the same way at 5 ps, so the detector is not the cause.
+- The 2.5 ps reading lies 0.048% under the 1.25 ps one, so the system bench reads its
+  carrier at 2.5 ps. carrier_typical then reads about 11 MHz higher than at the old
+  20 ps step (2498.1 MHz in the CI run of b08f72f), and its margin to 2550 MHz falls from
+  52 to about 41 MHz.
+
+## Steps and windows of the benches
+
+| Bench | Carrier read | Step before | Step now | Settle before the read |
+|---|---|---|---|---|
+| system | 600 cycles from 100 ns | 20 ps | 2.5 ps | 100 ns from the settled start |
+| tuning | 10 cycles from 33 ns | 5 ps | 5 ps | a 30 ns tank-mean run, then 33 ns |
+| startup | 10 ns at 150 ns after en, and the settled reference's last 10 ns | 20 ps | 5 ps (nominal run only) | the enable run itself; 40 ns for the reference |
+| model | 6 ns from 20 ns at each point | 10 ps | 5 ps | 20 ns |
+
+- The start-up bench's mismatch samples read no carrier, so they keep the 20 ps step.
+- The model's points settle 20 ns, which reads 0.06% above the 40 ns window at tt. The
+  model's rows compare the law with those same points, so the settle sets only how close
+  the law lies to the settled ring; we kept it.
