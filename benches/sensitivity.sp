@@ -83,7 +83,7 @@ destroy all
 * 0.3 V and every judged rising crossing lies within 0.1 input cycle of a
 * two-cycle grid, which rejects feedthrough, odd ratios and slow slips.
 let settle = 60
-let judged = 42
+let judged = 44
 let edges = 21
 let low_mv = 1
 let high_mv = 1600

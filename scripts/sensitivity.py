@@ -167,6 +167,7 @@ def plot_runs(runs, path):
     axes.axvspan(REACH_MHZ[0] / 1e3, REACH_MHZ[1] / 1e3, color="0.93", zorder=0, label="2.0 to 3.0 GHz")
     axes.axvspan(BAND_MHZ[0] / 1e3, BAND_MHZ[1] / 1e3, color="0.75", zorder=0, label="2.45 to 2.55 GHz")
     top = max(run["sens_mv"].max() for run in runs) * 1.5
+    missing = 0
     for run in runs:
         colour = CORNER_COLOURS.get(run["corner"], "0.3")
         style = "-" if run["view"] == "schematic" else "--"
@@ -174,7 +175,10 @@ def plot_runs(runs, path):
         axes.plot(run["mhz"][good] / 1e3, run["sens_mv"][good], style, marker="o", markersize=2.5,
                   color=colour, linewidth=1, label=f"{run['corner']}, {run['view']}")
         if np.any(~good):
-            axes.plot(run["mhz"][~good] / 1e3, np.full(np.count_nonzero(~good), top), "x", color=colour)
+            # Stagger the misses of each run so that one corner's do not hide another's.
+            level = top * 1.25 ** missing
+            axes.plot(run["mhz"][~good] / 1e3, np.full(np.count_nonzero(~good), level), "x", color=colour)
+            missing += 1
         axes.axvline(2 * run["self_osc_mhz"] / 1e3, color=colour, linestyle=":", linewidth=0.8)
     axes.plot([], [], ":", color="0.4", linewidth=0.8, label="twice the self-oscillation")
     if any(np.any(~run["divides"]) for run in runs):
@@ -182,7 +186,7 @@ def plot_runs(runs, path):
     axes.set_yscale("log")
     axes.set_xlabel("Input frequency (GHz)")
     axes.set_ylabel("Smallest input (mV pp, differential)")
-    axes.set_title("cml_divider_first, smallest input divided by two (sensitivity bench)", fontsize=10)
+    axes.set_title("cml_divider_first loaded by cml_divider_second, smallest input divided by two", fontsize=10)
     axes.grid(True, which="both", color="0.9")
     axes.legend(fontsize=7, loc="lower left")
     save(figure, path)
