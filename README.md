@@ -9,25 +9,28 @@ CML buffer (clk_p, clk_n) and a divide-by-16 prescaler (div_clk). A peak detecto
 frequency counter form a test mode that a production tester reads through one analog pin
 and a few CMOS pins.
 
-The active ring is drawn: four leaves (core_pair, varactor_pair, band_bank and
-tail_mirror) are Magic scripts under `layout/`, pass DRC and LVS, and enter every bench
-as netlists extracted from their layout. ring_bias, the dampers, the corner star, the
-detector and the clock path are transistor schematics with estimated wire loads, and the
-tank is a lumped model that is never drawn. The counter is synthesisable SystemVerilog,
-simulated in ngspice through d_cosim.
+The active ring and the carrier path are drawn. Nine leaves are Magic scripts under
+`layout/`: the ring's core_pair, varactor_pair, band_bank and tail_mirror, and the carrier
+path's cml_buffer, cml_divider_first, cml_divider_second, cml_to_cmos and tspc_divider. Each
+passes DRC and LVS and enters every bench as a netlist extracted from its layout. ring_bias,
+the dampers, the corner star and the detector are transistor schematics with estimated
+wire loads, and the tank is a lumped model that is never drawn. The counter is
+synthesisable SystemVerilog, simulated in ngspice through d_cosim.
+
+In the block diagram the drawn leaves are marked with an asterisk.
 
 ```
  iref  en  vtune  band[1:0]
    |    |    |       |
- ring_bias + tail_mirror ---+-------+----------------------------+
+ ring_bias + tail_mirror* --+-------+----------------------------+
    |          |       |                             |
- 4 x [core_pair + varactor_pair + band_bank] <--> tank: 4 slabs, cross, star lines, pick-up loop
+ 4 x [core_pair* + varactor_pair* + band_bank*] <--> tank: 4 slabs, cross, star lines, pick-up loop
    |                                               + 4 x mode_damper + 8 x corner_star
    |                                                  |
- peak_detector (slab 0) + 3 x detector_dummy      cml_buffer --> clk_p, clk_n
+ peak_detector (slab 0) + 3 x detector_dummy      cml_buffer* --> clk_p, clk_n
    |                                                  |
- det_out           cml_divider x2 --> cml_to_cmos --> tspc_divider x2 --> div_clk
-                                                                            |
+ det_out   cml_divider_first* --> cml_divider_second* --> cml_to_cmos* --> 2 x tspc_divider* --> div_clk
+                                                                                                  |
      ref_clk, rst_n, start, window, limit_low, limit_high --> fcount --> count, done, pass, too_low, too_high
 ```
 
@@ -106,7 +109,7 @@ fast corners with a 5% derate; `doc/notes/flow.md`): 837 cells, 130.6 um square.
 
 ![fcount routed](doc/img/fcount_routed.png)
 
-## Drawn ring
+## Drawn leaves
 
 | Leaf | Size (um) | Area (um2) | Devices as Magic writes them | Devices merged | Wiring (fF) |
 |---|---|---|---|---|---|
@@ -114,19 +117,38 @@ fast corners with a 5% derate; `doc/notes/flow.md`): 837 cells, 130.6 um square.
 | varactor_pair | 123.0 x 104.2 | 12,817 | 308 | 32 | 1,546 |
 | band_bank | 50.0 x 99.9 | 4,995 | 111 | 17 | 410 |
 | tail_mirror | 130.0 x 138.4 | 17,998 | 45 | 25 | 1,274 |
+| cml_buffer | 184.7 x 57.3 | 10,578 | 178 | 13 | 420 |
+| cml_divider_first | 197.6 x 60.1 | 11,884 | 200 | 24 | 356 |
+| cml_divider_second | 133.1 x 63.6 | 8,472 | 150 | 23 | 281 |
+| cml_to_cmos | 44.0 x 13.4 | 590 | 65 | 20 | 98 |
+| tspc_divider | 8.0 x 11.2 | 90 | 13 | 13 | 21 |
 
-Areas and wiring capacitance are figures of `signoff run signoff/ring.toml` in the same CI
-run; device counts are those of the netlists that `make layout` writes
-(build/layout/LEAF.fingers.spice and LEAF.spice). The ring holds four of each of the first
-three leaves and one tail_mirror: 3,505 devices as Magic writes them, 341 merged.
-`signoff/ring.toml` checks the four leaves (DRC in KLayout's deck and Magic's rules, LVS,
-extraction), holds one row on the bare ring with the leaves extracted (ring_alone_swing,
-2.28 Vpp at worst, ss_hot) and plants the core_pair_gate_wire fault, which LVS catches. Floor plans and
-checks are in `doc/notes/layout.md`.
+Areas and wiring capacitance are figures of `signoff run signoff/ring.toml` and
+`signoff run signoff/clock.toml` in the CI run named under Results; device counts are those
+of the netlists that `make layout` writes (build/layout/LEAF.fingers.spice and LEAF.spice).
+The ring holds four of each of the first three leaves and one tail_mirror: 3,505 devices as
+Magic writes them, 341 merged. The carrier path holds one of each of its leaves and two
+tspc_divider. Floor plans, matching and checks are in `doc/notes/layout.md` and each leaf's
+own note.
+
+`signoff/ring.toml` checks the ring's four leaves (DRC in KLayout's deck and Magic's rules,
+LVS, extraction), holds one row on the bare ring with the leaves extracted
+(ring_alone_swing, RINGSWING) and plants the core_pair_gate_wire fault, which LVS catches.
+`signoff/clock.toml` checks the carrier path's five leaves the same way and holds one row on
+the extracted path alone: the prescaler bench divides by exactly 16 with div_clk above 90%
+and below 10% of vdd over 2.0 to 3.0 GHz at 0.3 Vpp loop EMF, at every corner. It plants the
+divider_clock_crossed fault, which joins the first divider's slave clock trees to the
+opposite clock links in its drawing, and the row catches it (CLOCKFAULT). The first divider
+enters that row from signoff's own extraction, since signoff simulates a merged netlist
+only when it matches its schematic.
 
 | core_pair | varactor_pair | band_bank | tail_mirror |
 |---|---|---|---|
 | ![core_pair](doc/img/layout_core_pair.png) | ![varactor_pair](doc/img/layout_varactor_pair.png) | ![band_bank](doc/img/layout_band_bank.png) | ![tail_mirror](doc/img/layout_tail_mirror.png) |
+
+| cml_buffer | cml_divider_first | cml_divider_second | cml_to_cmos | tspc_divider |
+|---|---|---|---|---|
+| ![cml_buffer](doc/img/layout_cml_buffer.png) | ![cml_divider_first](doc/img/layout_cml_divider_first.png) | ![cml_divider_second](doc/img/layout_cml_divider_second.png) | ![cml_to_cmos](doc/img/layout_cml_to_cmos.png) | ![tspc_divider](doc/img/layout_tspc_divider.png) |
 
 ## Range crossings
 
@@ -165,9 +187,10 @@ packages and calls this):
 
     python3 -m pip install -r requirements.txt && make test
 
-`make test` builds the cosimulation model and the four layouts, runs the unit tests,
-prints `signoff/pending` and runs `signoff run` on `signoff/ring.toml`,
-`signoff/crossings.toml` and `signoff/belcross.toml`.
+`make test` builds the cosimulation model and the nine layouts, runs the unit tests,
+prints `signoff/pending`, runs `signoff run` on `signoff/ring.toml`, `signoff/clock.toml`
+and `signoff/crossings.toml` side by side on shares of the machine's cores, and then on
+`signoff/belcross.toml` with every core.
 
 ## Run times
 
@@ -215,12 +238,12 @@ leaves about 30 s.
 | Folder | Content |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits; `ring.sp` and `belcross.sp` are the levels above |
-| `layout/` | one Magic script a drawn leaf, the shared drawing procedures of the mirrored leaves, the extraction script, the finger merge (`merge.py`) and the picture script |
-| `benches/` | ngspice decks, one a bench, the loaded-ring and settled-start includes, and `long.toml` for the runs kept out of CI |
-| `scripts/` | measurements (recogniser, phase-noise estimate, model bench, line fit, coverage, prescaler edges, plots) |
+| `layout/` | one Magic script a drawn leaf, the shared drawing procedures (`leaf.tcl`, and those of the mirrored, CML and CMOS leaves), the extraction script, the finger merge (`merge.py`) and the picture script |
+| `benches/` | ngspice decks, one a bench, the loaded-ring and settled-start includes, and `long.toml` for the runs kept out of CI (`make settle-check`, `make crossings`, `make sensitivity`) |
+| `scripts/` | measurements (recogniser, phase-noise estimate, model bench, line fit, coverage, prescaler edges, second window count, divider sensitivity, plots) |
 | `rtl/` | the counter and its cosimulation wrapper |
 | `model/` | the real-number model of the macro and the model bench's Icarus driver |
 | `flow/` | the counter's OpenROAD flow script, its configuration and constraints, and the picture script |
 | `tests/` | unit tests of the measurements and the merge, the counter's benches, small decks and the planted faults |
-| `signoff/` | the locked limits, the three configurations, the shared blocks and crossing corners, and the pending list |
+| `signoff/` | the locked limits, the four configurations, the shared blocks and crossing corners, and the pending list |
 | `doc/` | the datasheet, the plan review table, the design notes and the plots |

@@ -133,6 +133,37 @@ with df = 1 MHz and P the ring's dc power at each corner. L and f0 are taken at 
 
 (scripts/plots.py on these runs.)
 
+## Carrier path
+
+A pick-up loop inside the square drives cml_buffer, which gives clk_p and clk_n and clocks the first of two CML master-slave dividers. cml_to_cmos takes the second divider's output to CMOS levels, and two TSPC stages finish the divide by 16 to div_clk. Every tail copies the ring's bias unit, so the path stops with en. All five leaves are drawn, and every bench simulates them extracted.
+
+| Block | Tail (mA) | Loads |
+|---|---|---|
+| cml_buffer | 1.4 | 600 ohm |
+| cml_divider_first | 0.75 a latch | 800 ohm |
+| cml_divider_second | 0.5 a latch | 1.2 kohm |
+| cml_to_cmos | 0.3 | pfet mirrors |
+| tspc_divider, two | none | |
+
+The path divides by exactly 16 with div_clk above 99.9% and below 0.1% of vdd from 2.0 to 3.0 GHz of carrier at 0.3 Vpp loop EMF, at every corner, and the buffer's differential swing into 50 fF a pin is then
+
+| Corner | clk_p less clk_n at 2.0 GHz (mVpp) | at 3.0 GHz (mVpp) |
+|---|---|---|
+| tt | 838 | 688 |
+| ss_cold | 966 | 769 |
+| ss_hot | 855 | 675 |
+| ff_cold | 906 | 773 |
+
+(prescaler bench, `signoff sim signoff/belcross.toml prescaler` at each corner on commit 0444dff, carrier path extracted.)
+
+The first divider's sensitivity curve gives the smallest differential clock that it still divides by two, against frequency, with the second divider as its load. The extracted divider self-oscillates at 2883 MHz (tt) and 2494 MHz (ss_hot) with no input, so its curve has its minimum near 5.8 and 5.0 GHz, above the carrier's reach. Over 2.0 to 3.0 GHz it needs at most 323 mVpp at tt and 333 mVpp at ss_hot (at 2.0 GHz), and the buffer's swing stands 2.57 times (8.2 dB) above the curve at the worst point, ss_hot at 2.0 GHz. The minimum sits about twice the band's frequency above it, so the divider carries more current than the band needs; a first-order scaling puts the current that would still cover 2.0 to 3.0 GHz about a third lower, which we have not tried (doc/notes/sensitivity.md).
+
+![Sensitivity of the first divider](img/sensitivity.png)
+
+(sensitivity bench, tt and ss_hot, extracted and schematic, `make sensitivity` on commit 6a4abd4.)
+
+With en high and no carrier on the loop, the dividers run at their own frequency. By the self-oscillation above, div_clk would then run near 310 to 360 MHz, as a 5.0 to 5.8 GHz carrier would, so a ring that never started reads too_high rather than 0. This is an estimate from the sensitivity bench; the chain was not run without a carrier.
+
 ## Test mode
 
 ### Peak detector
@@ -207,8 +238,34 @@ The lock times come from an enable run at code 01, vtune 0.9 V, and are counted 
 
 ![Model against the ring](img/model.png)
 
+## Layout
+
+Nine leaves are drawn with the kit's device generators in Magic, pass DRC (KLayout's deck and Magic's full rules) and LVS, and enter the benches as C-only extractions with parallel fingers merged. The tank, ring_bias, the dampers, the corner star, the detector and the top level are not drawn yet.
+
+| Leaf | Size (um) | Area (um2) | Wiring (fF) |
+|---|---|---|---|
+| core_pair | 64.0 x 58.6 | 3,748 | 998 |
+| varactor_pair | 123.0 x 104.2 | 12,817 | 1,546 |
+| band_bank | 50.0 x 99.9 | 4,995 | 410 |
+| tail_mirror | 130.0 x 138.4 | 17,998 | 1,274 |
+| cml_buffer | 184.7 x 57.3 | 10,578 | 420 |
+| cml_divider_first | 197.6 x 60.1 | 11,884 | 356 |
+| cml_divider_second | 133.1 x 63.6 | 8,472 | 281 |
+| cml_to_cmos | 44.0 x 13.4 | 590 | 98 |
+| tspc_divider | 8.0 x 11.2 | 90 | 21 |
+
+(signoff/ring.toml and signoff/clock.toml, CI run.)
+
+| core_pair | varactor_pair | band_bank | tail_mirror |
+|---|---|---|---|
+| ![core_pair](img/layout_core_pair.png) | ![varactor_pair](img/layout_varactor_pair.png) | ![band_bank](img/layout_band_bank.png) | ![tail_mirror](img/layout_tail_mirror.png) |
+
+| cml_buffer | cml_divider_first | cml_divider_second | cml_to_cmos | tspc_divider |
+|---|---|---|---|---|
+| ![cml_buffer](img/layout_cml_buffer.png) | ![cml_divider_first](img/layout_cml_divider_first.png) | ![cml_divider_second](img/layout_cml_divider_second.png) | ![cml_to_cmos](img/layout_cml_to_cmos.png) | ![tspc_divider](img/layout_tspc_divider.png) |
+
 ## Not done yet
 
-- Only the active ring's four leaves are drawn. ring_bias, the tank, the dampers, the corner star, the detector, the clock path and the top level are not, and the ring's floor plan is not placed.
+- The active ring's four leaves and the carrier path are drawn. ring_bias, the tank, the dampers, the corner star, the detector and the top level are not, and the macro's floor plan is not placed.
 - The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.527%), where the RC pulse timer is shortest (doc/notes/crossings.md).
 - settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run of a copy of the startup bench (extracted ring, attempt 4 of doc/notes/crossings.md, before the 140 kohm timer), inside the row but not held by one.

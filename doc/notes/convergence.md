@@ -34,7 +34,8 @@ start-up and model benches run it. Carrier in each 10 ns window from the start, 
 
 The system bench (benches/system.sp: the whole macro with the counter, settled start, the
 carrier read over 600 cycles of clk_p less clk_n from 100 ns), with only the main run's
-maximum step changed (scratch copies, one `signoff sim` at tt each):
+maximum step changed (scratch copies, one `signoff sim` at tt each, at ngspice's default
+Newton tolerance, reltol 1e-3):
 
 | Step | Carrier (MHz) | 40 to 80 ns | 360 to 400 ns | Run (min) |
 |---|---|---|---|---|
@@ -45,20 +46,51 @@ maximum step changed (scratch copies, one `signoff sim` at tt each):
 
 Run times are wall times on a machine that ran three to six other simulations at the time.
 
-- The whole macro does not converge like the ring alone. At 10 and 5 ps its carrier drifts
-  down by 0.9 and 1.35 MHz every 40 ns, against 0.3 MHz at 2.5 ps and 0.16 MHz at
-  1.25 ps, and the 5 ps reading is 0.29% under the 2.5 ps one. A copy with test_en low
-  drifted the same way at 5 ps, so the detector is not the cause.
-- The 2.5 ps reading lies 0.048% under the 1.25 ps one, so the system bench reads its
-  carrier at 2.5 ps. carrier_typical then reads about 11 MHz higher than at the old
-  20 ps step (2498.1 MHz in the CI run of b08f72f), and its margin to 2550 MHz falls from
-  52 to about 41 MHz.
+The whole macro did not converge like the ring alone. At 10 and 5 ps its carrier drifted
+down by 0.9 and 1.35 MHz every 40 ns, against 0.3 MHz at 2.5 ps and 0.16 MHz at 1.25 ps,
+and the 5 ps reading lay 0.29% under the 2.5 ps one. Scratch copies of the deck at 5 ps,
+each with one part removed or changed, found the cause:
+
+- Removing the counter and its bridges, the tester's clock and controls, the divider kick,
+  the second divider, the converter and the TSPC stages, or the detector (test_en low)
+  left the drift within 0.3 MHz every 40 ns.
+- Holding the time points and tightening only the Newton tolerance moved the carrier from
+  2502.06 to 2508.54 and 2509.38 MHz, and the drift from 1.26 to 0.21 and 0.11 MHz every
+  40 ns, at reltol 1e-3, 1e-4 and 1e-5 (test_en low).
+- Each point's Newton residue collects as charge on the varactor channels, which sit
+  behind 246 kohm on about 11 pF. At reltol 1e-3 the channel's mean rose by 27 mV over
+  360 ns, at 1e-5 by 3.6 mV, and the carrier follows at about -0.4 MHz a mV. A finer step
+  only shrank the residue, which is why 2.5 ps looked converged.
+- Driving the band pins without their 100 ohm made most of the difference to the ring
+  bench, which drives them directly; with the Newton tolerance tight it made none.
+- At reltol 1e-5 the drift no longer depends on the step (0.112 MHz every 40 ns at 5 ps,
+  0.114 at 2.5 ps), so what is left is the real settling of the channel line vch, which
+  falls by about 0.2 mV every 40 ns.
+
+The system bench now runs at reltol 1e-5, with xtrtol set so that the counter's code
+models do not force trtol to 1, and with a 5 ps step. At tt (system bench, test_en high):
+
+| Step, reltol 1e-5 | Carrier (MHz) | Run (min) |
+|---|---|---|
+| 5 ps | 2509.40 | 8.0 |
+| 2.5 ps | STEP25 | RUN25 |
+| 1.25 ps | STEP125 | RUN125 |
+
+These runs shared the machine with CI and three other simulations, about 13 processes on
+8 cores. The 5 ps reading lies DIFF5 under the 2.5 ps one, and the 2.5 ps one DIFF25 under
+1.25 ps. carrier_typical reads about 11 MHz higher than at the old 20 ps step (2498.1 MHz
+in the CI run of b08f72f), and its margin to 2550 MHz falls from 52 to about 41 MHz.
+
+The ring benches carry the same residue, smaller because they drive the band pins directly
+and read their carrier early: the loaded ring alone read 2507.40 MHz in its 40 to 50 ns
+window at reltol 1e-3 and 2507.72 MHz at 1e-4 (5 ps), 0.013% apart, and they keep the
+default tolerance.
 
 ## Steps and windows of the benches
 
 | Bench | Carrier read | Step before | Step now | Settle before the read |
 |---|---|---|---|---|
-| system | 600 cycles from 100 ns | 20 ps | 2.5 ps | 100 ns from the settled start |
+| system | 600 cycles from 100 ns | 20 ps | 5 ps, reltol 1e-5 | 100 ns from the settled start |
 | tuning | 10 cycles from 33 ns | 5 ps | 5 ps | a 30 ns tank-mean run, then 33 ns |
 | startup | 10 ns at 150 ns after en, and the settled reference's last 10 ns | 20 ps | 5 ps (nominal run only) | the enable run itself; 40 ns for the reference |
 | model | 6 ns from 20 ns at each point | 10 ps | 5 ps | 20 ns |

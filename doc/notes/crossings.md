@@ -190,6 +190,13 @@ error at the nominal setting (code 01, Vtune 0.9 V) at ss_cold from 0.554% to 0.
 moved to that setting, seeded runs left out, drawn leaves extracted), which settle_error, judged at code 11 and
 0.2 V, does not cover.
 
+A later reading, with no design change made for it, came from the survey with the
+carrier path drawn (below). On commit e0fec5c, with the carrier path extracted and the
+start-up deck at a 5 ps step with a 40 ps kick, settle_error read 0.598% at
+ss_cold_lowrc, and the row of signoff/crossings.toml read the same. A copy of commit
+178640f, which holds attempt 5, read 0.526% with its own deck and 0.567% with the deck of
+e0fec5c.
+
 ## Desired-mode gain at fast, hot, high-R, high-C
 
 At ff_hot_highrc the lowest gain is at code 11 and Vtune 0.2 V (2000 MHz), 2.39 against
@@ -317,3 +324,158 @@ schematics and the four drawn leaves from their extraction.
 
 The two settling rows set seeded_runs=0 (a row's `at`), which leaves the startup deck's
 three seeded runs out; those rows read only the enable run and the reference.
+
+## Survey with the carrier path drawn
+
+We ran the whole survey again on commit e0fec5c. The carrier path's five leaves
+(cml_buffer, cml_divider_first, cml_divider_second, cml_to_cmos, tspc_divider) are now
+drawn and simulated from their merged extraction, as the four ring leaves are, and the
+other blocks stay on their schematics. The start-up bench reads the carrier of its
+enable run and settled reference at a 5 ps step, and its noise kick changes every 40 ps
+instead of 20 ps (Start-up bench and recogniser, section Carrier step and a coarser
+kick). Each cell is one run of the `make crossings` command,
+`signoff sim benches/long.toml BENCH --corner CROSSING --samples 0`, with two different
+benches running at a time. The commits up to 6a4abd4 change none of the files that these
+benches read. A cell in bold missed its row.
+
+| Bench: figure | ff_hot_lv | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| modes: mode_margin (at least 0) | 0.418 | 0.477 | 0.397 | 0.316 | 0.315 |
+| modes: ad_min (at least 2.5) | 2.729 | 3.792 | 2.920 | 3.445 | 2.529 |
+| tuning: cover_mhz (at least 0) | 105.79 | 92.05 | 91.33 | 102.58 | 75.02 |
+| tuning: lowest swing (Vpp, at least 1.0) | 1.950 | 2.255 | 2.086 | 2.026 | 1.718 |
+| tuning: lowest code tuning (%, at least 11) | 13.72 | 11.71 | 12.88 | 13.32 | 14.01 |
+| headroom: tail margin (mV, at least 50) | 118.9 | 243.7 | 148.7 | 331.1 | 217.7 |
+| detector: error against the line (%, at most 10) | 1.093 | 1.045 | 1.241 | 0.557 | 0.797 |
+| detector: current (mA) | 0.079 | 0.077 | 0.078 | 0.079 | 0.081 |
+| prescaler: divide_count (16) | 16 | 16 | 16 | 16 | 16 |
+| prescaler: lowest clk_vpp (V, at least 0.4) | 0.600 | 0.705 | 0.620 | 0.839 | 0.667 |
+| prescaler: chain current (mA) | 4.38 to 4.42 | 4.26 to 4.30 | 4.30 to 4.34 | 4.40 to 4.45 | 4.45 to 4.50 |
+| startup: startup_ns (at most 150) | 52 | 67 | 63 | 49 | 47 |
+| startup: neighbour phase (deg) | 180.06 to 180.07 | 180.06 to 180.07 | 180.06 to 180.07 | 180.07 to 180.09 | 180.07 |
+| startup: highest dc offset (V) | 1e-4 | 2e-5 | 3e-5 | 3e-5 | 2e-5 |
+| startup: carrier at 150 ns (MHz) | 2198.4 | 2229.6 | 2205.3 | 2075.7 | 2049.2 |
+| startup: settled carrier (MHz) | 2193.9 | 2243.1 | 2202.7 | 2080.8 | 2047.0 |
+| startup: settle_error_pct (at most 0.5) | 0.202 | **0.598** | 0.118 | 0.247 | 0.110 |
+
+(schematic blocks with the nine drawn leaves extracted, no mismatch samples.)
+
+Only the settling carrier at ss_cold_lowrc missed, by 0.098 points. The prescaler's
+clock reached at least 99.99% of vdd high and at most 0.01% low at every crossing.
+
+Wall time of each run, while other simulations shared the machine:
+
+| Bench | One run (s) | Five runs (min) |
+|---|---|---|
+| tuning | 176 to 231 | 16.5 |
+| startup | 162 to 191 | 14.4 |
+| modes | 28 to 90 | 3.5 |
+| prescaler | 35 to 46 | 3.4 |
+| detector | 18 to 24 | 1.7 |
+| headroom | 10 to 13 | 1.0 |
+
+The 30 runs took 40.5 minutes in all and the survey 26.1 minutes of wall time on two
+cores.
+
+### What moved
+
+We compare each figure with the last one this note records at the same crossing: the
+table after the changes for modes, tuning and headroom, the 600 ohm table for clk_vpp,
+the first run for the detector and the start, and the attempts for settle_error. Three
+things changed since. The design changes of commit b08f72f recorded above came first
+(band switches doubled with an 18 um base MIM, forty-times gate-line precharge, lvt gate
+bypass switches, 140 kohm pulse timer), then the drawn carrier path and the start-up
+deck's step and kick. To tell them apart, the same commands ran on two scratch copies
+outside the project tree. One is commit 178640f as committed, which holds every design
+change above, with the carrier path on its schematics with their estimated wire loads
+and the start-up deck at a 20 ps step with a 20 ps kick. The other is the same copy with
+the start-up deck of e0fec5c.
+
+Modes, tuning and headroom moved as follows (e0fec5c less the note's last figure):
+
+| Bench: figure | ff_hot_lv | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| modes: mode_margin | +0.002 | +0.007 | +0.019 | +0.036 | +0.006 |
+| modes: ad_min | +0.121 | +0.133 | +0.130 | +0.115 | +0.127 |
+| tuning: cover_mhz | -7.81 | +4.27 | -8.83 | -13.06 | -15.33 |
+| tuning: lowest swing (Vpp) | +0.085 | +0.078 | +0.085 | +0.089 | +0.094 |
+| tuning: lowest code tuning (points) | -0.15 | -0.10 | -0.07 | -0.03 | -0.08 |
+| headroom: tail margin (mV) | +0.1 | -1.0 | +0.1 | -0.7 | -0.2 |
+
+The copy of 178640f read every one of these within 0.0005 of gain, 0.0002 of margin,
+0.04 MHz of coverage and 0.0002 Vpp of swing of e0fec5c, with the same code tuning and
+headroom, so they moved with the design changes and not with the carrier path. The
+doubled band switches are the likely cause, since they moved the same figures the same
+way at the four corners (the gain fix above). Here the lowest gain rose by 0.12 to 0.13
+and the lowest swing by 0.08 to 0.09 Vpp, and coverage fell at four crossings, as the
+switches' off-state junctions lower the top of code 00. At ss_cold_lowrc the coverage
+rose by 4.3 MHz instead, and we did not trace which code sets it there. The headroom
+bench holds none of the carrier path, and its figures moved by 1 mV at most.
+
+The detector's figures did not move, and divide_count stays at 16 everywhere.
+
+The prescaler's lowest clock swing fell with the drawn carrier path:
+
+| | ff_hot_lv | ss_cold_lowrc | ss_hot_lowrc | ff_cold_highrc | ff_hot_highrc |
+|---|---|---|---|---|---|
+| lowest clk_vpp, 600 ohm table (V) | 0.650 | 0.767 | 0.678 | 0.927 | 0.733 |
+| lowest clk_vpp, e0fec5c (V) | 0.600 | 0.705 | 0.620 | 0.839 | 0.667 |
+| change (V) | -0.050 | -0.062 | -0.058 | -0.088 | -0.066 |
+
+The copy of 178640f read the 600 ohm table exactly, so the whole drop comes from the
+extraction. The merged netlists hold about 14 fF on each buffer output and 13 fF on each
+clock input of the first divider (all capacitors on the net summed), against the 8 fF
+and 3 fF wire loads that the schematics estimated. The lowest swing, 0.600 V at
+ff_hot_lv, still clears the 0.4 V row by 0.2 V. The chain's current rose by up to
+0.02 mA, mostly in cml_to_cmos and the TSPC dividers.
+
+The start-up bench's figures on the three trees:
+
+| Figure | Crossing | Note's last figure | 178640f | 178640f, deck of e0fec5c | e0fec5c |
+|---|---|---|---|---|---|
+| settle_error_pct | ff_hot_lv | 0.259 (attempt 4, 10 ps kick) | 0.199 | 0.200 | 0.202 |
+| settle_error_pct | ss_cold_lowrc | 0.526 (attempt 5) | 0.526 | 0.567 | **0.598** |
+| settle_error_pct | ss_hot_lowrc | 0.074 (first run) | 0.111 | 0.104 | 0.118 |
+| settle_error_pct | ff_cold_highrc | 0.140 (first run) | 0.217 | 0.249 | 0.247 |
+| settle_error_pct | ff_hot_highrc | 0.127 (attempt 5) | 0.127 | 0.109 | 0.110 |
+| startup_ns | ff_hot_lv | 51 (first run) | 51 | 51 | 52 |
+| startup_ns | ss_cold_lowrc | 79 (first run) | 65 | 66 | 67 |
+| startup_ns | ss_hot_lowrc | 67 (first run) | 62 | 62 | 63 |
+| startup_ns | ff_cold_highrc | 46 (first run) | 49 | 49 | 49 |
+| startup_ns | ff_hot_highrc | 45 (first run) | 45 | 45 | 47 |
+
+- The copy of 178640f gives attempt 5's figures exactly, so the design changes account
+  for the earlier start at ss_cold_lowrc (14 ns) and for the higher settling error at
+  ss_hot_lowrc and ff_cold_highrc, which the first run predates.
+- The new deck moved settle_error by -0.018 to +0.041 points and the start by at most
+  1 ns. The kick's realisation changes with its step, and the start-up note reads the
+  figure only to about 0.2 points for that reason. At ss_cold_lowrc the finer step raised
+  the settled carrier by 1.3 MHz (2241.7 to 2243.0 MHz) and the carrier at 150 ns by only
+  0.4 MHz.
+- The drawn carrier path, with the same deck and seeds, moved settle_error by -0.002 to
+  +0.031 points and the start by up to 2 ns. At ss_cold_lowrc the carrier at 150 ns fell
+  by 0.7 MHz while the settled carrier held (2243.0 to 2243.1 MHz), which adds 0.031
+  points. We did not trace why the extracted path slows the late settling there.
+- The highest dc offset rose from 1e-5 V to between 2e-5 and 1e-4 V (2.2e-4 V at
+  ff_hot_lv on the copy of 178640f), against a row of 0.05 V. The neighbour phases did
+  not move.
+
+Each comparison run took 192 to 206 s (startup on 178640f), 172 to 209 s (startup with
+the deck of e0fec5c), 188 to 228 s (tuning) and 11 to 78 s (the other benches).
+
+### CI configuration
+
+`signoff run signoff/crossings.toml` after the survey took 137 s and ended in SIGNOFF
+OPEN, with 5 of 6 rows met and settle_error_low_rc failed and pending:
+
+| Row | Crossing | Figure |
+|---|---|---|
+| prescaler_sweep_ratio | ss_hot_lowrc | 16 cycles |
+| prescaler_sweep_high | ss_hot_lowrc | 99.99% |
+| prescaler_sweep_low | ss_hot_lowrc | 0.01% |
+| desired_gain | ff_hot_highrc | 2.529 |
+| settle_error_hot | ff_hot_lv, ff_hot_highrc | 0.202%, 0.110% |
+| settle_error_low_rc | ss_cold_lowrc | **0.598%** |
+
+These are the survey's figures, since the two settling rows leave out only the seeded
+runs, which come after the enable run and the reference.

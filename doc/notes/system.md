@@ -17,9 +17,9 @@ The counter runs with window 8 and limits 20 and 30, so a carrier near 2.5 GHz g
 
 count_error compares the count with the div_clk edges that ngspice sees while the counter's own synchronised gate is high, so it cannot see a window of the wrong length, a slipped synchroniser or an edge lost in the bridge. The bench also writes ref_clk, start and div_clk to window.dat, and scripts/window.py counts the div_clk rising edges between the ref_clk edges that open and close the window, S0 + 3 and S0 + 3 + window, where S0 is the first ref_clk edge after start rises. window_count_error is the count less that number, as a magnitude, and its row holds it within one count at every corner. With start at 65 ns the window runs from the edge at 140 ns to the one at 300 ns, and a carrier near 2.5 GHz puts 25 div_clk edges in it. The counter's own synchroniser delays its window by two div_clk periods at both ends, so the two counts may differ by one. tests/test_window.py checks the window's edges against a synthetic run, a window of 16 against one of 8, rising against falling div_clk edges, a start after a ref_clk edge, and missing or garbled input.
 
-## Time step
+## Time step and Newton tolerance
 
-The main run steps at 2.5 ps at most. The whole macro's carrier read 0.29% low at 5 ps and drifted by 1.35 MHz every 40 ns, against 0.048% under a 1.25 ps run at 2.5 ps (doc/notes/convergence.md). The run's points then lie closer than six significant digits of time, and the waveform tables are written with twelve.
+The main run steps at 5 ps at most and runs at reltol 1e-5. At ngspice's default reltol of 1e-3 each point's Newton residue collected on the varactor channels, behind their 246 kohm, and the whole macro's carrier read 0.29% low at 5 ps and drifted down by 1.35 MHz every 40 ns. At 1e-5 the 5 ps reading lies within 0.05% of a 2.5 ps run's (doc/notes/convergence.md). The counter's code models would force trtol to 1, so xtrtol is set to keep the default step control. The run's points lie closer than six significant digits of time, and the waveform tables are written with twelve.
 
 ## Settled start
 
