@@ -72,13 +72,13 @@ models do not force trtol to 1, and with a 5 ps step. At tt (system bench, test_
 
 | Step, reltol 1e-5 | Carrier (MHz) | Run (min) |
 |---|---|---|
-| 5 ps | 2509.40 | 8.0 |
-| 2.5 ps | STEP25 | RUN25 |
-| 1.25 ps | STEP125 | RUN125 |
+| 5 ps | 2509.39 | 8.0 |
+| 2.5 ps | 2510.36 | 13.0 |
+| 1.25 ps | 2510.64 | 20.3 |
 
 These runs shared the machine with CI and three other simulations, about 13 processes on
-8 cores. The 5 ps reading lies DIFF5 under the 2.5 ps one, and the 2.5 ps one DIFF25 under
-1.25 ps. carrier_typical reads about 11 MHz higher than at the old 20 ps step (2498.1 MHz
+8 cores. The 5 ps reading lies 0.039% under the 2.5 ps one, and the 2.5 ps one 0.010% under
+1.25 ps, and the carrier drifts by 0.11 MHz every 40 ns at each step. carrier_typical reads about 11 MHz higher than at the old 20 ps step (2498.1 MHz
 in the CI run of b08f72f), and its margin to 2550 MHz falls from 52 to about 41 MHz.
 
 The ring benches carry the same residue, smaller because they drive the band pins directly
