@@ -160,7 +160,7 @@ The first divider's sensitivity curve gives the smallest differential clock that
 
 ![Sensitivity of the first divider](img/sensitivity.png)
 
-(sensitivity bench, tt and ss_hot, extracted and schematic, `make sensitivity` on commit 6a4abd4.)
+(sensitivity bench, tt and ss_hot, extracted and schematic, `make sensitivity` on commit a19ee9c.)
 
 With en high and no carrier on the loop, the dividers run at their own frequency. By the self-oscillation above, div_clk would then run near 310 to 360 MHz, as a 5.0 to 5.8 GHz carrier would, so a ring that never started reads too_high rather than 0. This is an estimate from the sensitivity bench; the chain was not run without a carrier.
 

@@ -40,7 +40,7 @@ In the present bench the branch that covers the carrier's reach does not depend 
 
 ## Results
 
-Sensitivity bench, drawn leaves of commit e0fec5c (the carrier path's leaves and the deck are unchanged at 0444dff). The extracted runs were `signoff sim CONFIG sensitivity --corner tt,ss_hot -j 1` and the schematic runs the same with `--schematic`, where CONFIG was a scratch configuration that lists the bench as benches/long.toml does, with `may_fail = ["t_edge", "t_first"]` and the deck's judged window at 44 cycles. scripts/sensitivity.py judged every bracket again and passed in all four runs.
+Sensitivity bench, `make sensitivity` on commit a19ee9c (tt and ss_hot, each as drawn and with `--schematic`), which wrote the plot above. The same figures came first from a scratch configuration on commit e0fec5c with the same deck, and the two runs agree to every printed digit. scripts/sensitivity.py judged every bracket again and passed in all four runs.
 
 | Figure | tt, extracted | tt, schematic | ss_hot, extracted | ss_hot, schematic |
 |---|---|---|---|---|
