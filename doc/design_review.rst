@@ -245,9 +245,11 @@ in ``signoff/pending``.
      - binding figure biased
      - Each carrier that a row judges is read at a step whose reading lies within 0.05%
        of a 2.5 ps run's at tt: 5 ps for the loaded ring (tuning, start-up, model) and
-       2.5 ps for the whole macro, whose carrier at 5 ps sat 0.29% low and drifted.
+       5 ps at reltol 1e-5 for the whole macro, whose carrier at the default reltol sat
+       0.29% low at 5 ps and drifted as Newton residue collected on the varactor channels.
      - ``doc/notes/convergence.md`` (10, 5, 2.5 and 1.25 ps at tt); ``system``,
-       ``tuning``, ``startup`` and ``model`` benches at those steps; done
+       ``tuning``, ``startup`` and ``model`` benches at those steps, the system bench at
+       reltol 1e-5; carrier_typical 2509.4 MHz at tt in the CI run of dd1cd1c; done
    * - DR24
      - count_error compared the count with the div_clk edges seen while the counter's own
        synchronised gate was high, so a wrong window length, a slipped synchroniser or a
@@ -255,7 +257,8 @@ in ``signoff/pending``.
      - row that can hardly fail
      - The system bench also counts div_clk rising edges between the ref_clk edges
        S0 + 3 and S0 + 3 + window (scripts/window.py, with its tests).
-     - ``system`` bench, row ``window_count_error`` within one count at every corner; met
+     - ``system`` bench, row ``window_count_error`` within one count at every corner; met,
+       0 at every corner in the CI run of dd1cd1c
    * - DR25
      - The phase-noise estimate takes its fast part at 0.9 V and code 01 and adds it to
        slow parts at other points; at ss only code 00 covers the band.

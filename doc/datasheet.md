@@ -2,7 +2,7 @@
 
 belcross is a 2.5 GHz LC VCO hard macro in SKY130 for the quarter-rate clock of a 10 Gb/s optical-link transceiver. Four complementary cross-coupled cores sit at the corners of a square of four slab inductors, in the circular geometry of Aparicio and Hajimiri. A centre cross ties the slab mid-points, so the ring has a single dc solution, and mid-point dampers and a corner star take the loop gain of the parasitic modes away. Inversion-mode pfet varactors tune the carrier, and a 2-bit MIM bank selects one of four bands. A pick-up loop feeds a CML buffer (clk_p, clk_n) and a divide-by-16 prescaler (div_clk). A peak detector and a frequency counter form a test mode that a production tester reads without RF probes.
 
-Every figure below comes from ngspice, except the model's and the counter's layout figures, which come from Icarus and OpenROAD. The active ring's four leaves (core_pair, varactor_pair, band_bank and tail_mirror) are drawn and enter every ring bench as netlists extracted from their layout; ring_bias, the dampers, the corner star, the detector and the clock path are schematics with estimated wire loads, and the tank is a lumped model. Each table names its run and basis. Phase noise is an estimate from kicked impulse sensitivity and .noise densities, because ngspice has no periodic noise analysis.
+Every figure below comes from ngspice, except the model's and the counter's layout figures, which come from Icarus and OpenROAD. The active ring's four leaves (core_pair, varactor_pair, band_bank and tail_mirror) and the carrier path's five (cml_buffer, cml_divider_first, cml_divider_second, cml_to_cmos and tspc_divider) are drawn and enter every bench as netlists extracted from their layout. ring_bias, the dampers, the corner star and the detector are schematics with estimated wire loads, and the tank is a lumped model. Each table names its run and basis. Phase noise is an estimate from kicked impulse sensitivity and .noise densities, because ngspice has no periodic noise analysis.
 
 ## Ports
 
@@ -69,48 +69,49 @@ The curves flatten above about 1.2 V, where the varactors leave inversion. At tt
 
 ![Carrier against vtune at each band code](img/tuning.png)
 
-After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. From the 50% point of en, the desired mode holds from 44 ns (ff_cold) to 87 ns (ss_cold) at code 11, vtune 0.2 V, the slowest start, and the carrier is within 0.21% of its settled value 150 ns after en at every corner (startup bench, CI run). At the nominal setting the model bench's enable runs give the lock times listed under the model below.
+After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. From the 50% point of en, the desired mode holds from 44 ns (ff_cold) to 88 ns (ss_cold) at code 11, vtune 0.2 V, the slowest start, and the carrier is within 0.217% of its settled value 150 ns after en at every corner (startup bench, CI run of commit dd1cd1c). At the nominal setting the model bench's enable runs give the lock times listed under the model below.
 
 ![Core 0 port from enable](img/startup.png)
 
 ## Figures
 
-Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross made by CI (`bash .ci/run` on a clean clone of commit b08f72f), from its spec table. The view column says what was simulated: "extracted" means the four drawn leaves extracted from their layout with the rest of the ring on the schematic, "schematic" a block that is not drawn, and "model" the real-number model.
+Limits are the specification's, except the rows marked as the project's own. Results are the worst over the corners and mismatch seeds that the row covers. Unless the run column says otherwise, a result is from the whole signoff run of belcross made by CI (`bash .ci/run` on a clean clone of commit dd1cd1c), from its spec table. The view column says what was simulated: "extracted" means the ring's four drawn leaves extracted from their layout with the rest of the ring on the schematic and its loads on the pick-up loop extracted, "whole macro" the extracted ring with the whole carrier path extracted, "carrier path extracted" the path alone from an ideal loop EMF, "schematic" a block that is not drawn, and "model" the real-number model.
 
 | Figure | Limit | Result | Worst at | Run | View |
 |---|---|---|---|---|---|
-| Start-up after en, parasitic-mode seed | at most 150 ns | 87 ns | ss_cold | startup | extracted |
-| Start-up after en, mismatch seeds | at most 150 ns | 77 ns | ss_cold, seed 4 | startup | extracted |
-| Phase between neighbouring slab ends | 170 to 190 deg | 179.95 to 180.16 deg | ss_cold, seed 1 | startup | extracted |
-| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.42 mV | ff_cold, seed 3 | startup | extracted |
+| Start-up after en, parasitic-mode seed | at most 150 ns | 88 ns | ss_cold | startup | extracted |
+| Start-up after en, mismatch seeds | at most 150 ns | 78 ns | ss_cold, seed 4 | startup | extracted |
+| Phase between neighbouring slab ends | 170 to 190 deg | 179.96 to 180.16 deg | ss_cold, seed 1 | startup | extracted |
+| Mean differential voltage across a core (dc latch) | at most 0.05 V | 0.39 mV | ss_cold, seed 1 | startup | extracted |
 | Margin by which the best code spans 2.45 to 2.55 GHz | at least 0 MHz | 49.4 MHz | ss_hot | tuning | extracted |
 | Differential swing at every code and vtune end | at least 1.0 Vpp | 1.83 Vpp | ss_hot | tuning | extracted |
 | Phase noise at 1 MHz | at most -108 dBc/Hz | -116.91 dBc/Hz | ss_cold | pnoise | extracted, estimate |
 | Phase noise at 1 MHz at tt (stretch) | at most -116 dBc/Hz | -118.99 dBc/Hz | tt | pnoise | extracted, estimate |
 | Detector against its fitted line, 0.6 to 2.0 Vpp | at most 10% | 0.95% | ss_hot | detector | schematic detector |
-| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2498.1 MHz | tt | system | extracted ring in the macro |
-| Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | system | extracted ring in the macro |
-| div_clk high and low levels, share of vdd | at least 90%, at most 10% | 100%, 0% | every corner | system | extracted ring in the macro |
-| Count less the prescaled edges in the window | 0 counts | 0 | every corner | system | extracted ring in the macro, counter in d_cosim |
-| Supply current, every block enabled | at most 18 mA at tt | 13.2 mA | tt | system | extracted ring in the macro |
-| Model frequency against the transistors, 24 check points | within 1% | 0.127% | ss_cold | model | model against the extracted ring |
-| Count on the model against its frequency, production window | within 1 count | -0.70 counts | tt, code 10 | model | model, counter RTL |
+| Carrier at code 01 and vtune 0.9 V | 2450 to 2550 MHz at tt | 2509.4 MHz | tt | system | whole macro |
+| Carrier cycles in every prescaled period | exactly 16 | 16 | every corner | system | whole macro |
+| div_clk high and low levels, share of vdd | at least 90%, at most 10% | 99.99%, 0.01% | every corner | system | whole macro |
+| Count less the prescaled edges in the window | 0 counts | 0 | every corner | system | whole macro, counter in d_cosim |
+| Supply current, every block enabled | at most 18 mA at tt | 13.2 mA | tt | system | whole macro |
+| Model frequency against the transistors, 24 check points | within 1% | 0.116% | ss_cold | model | model against the extracted ring |
+| Count on the model against its frequency, production window | within 1 count | +0.75 counts | tt, code 00 | model | model, counter RTL |
 | Failed checks of the controller's testbench | 0 | 0 | RTL | logic | Icarus |
 | Outputs unknown after reset | 0 | 0 | RTL | logic | Icarus |
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 0.371 ns | slow | flow | routed counter, sky130_fd_sc_hd |
 | Hold slack, slow and fast, 5% derate | at least 0 ns | 0.109 ns | fast | flow | routed counter, sky130_fd_sc_hd |
 | Routing violations | 0 | 0 | | flow | routed counter |
-| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.21% | ss_cold | startup | extracted |
+| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.217% | ss_cold | startup | extracted |
 | Tuning of every code over vtune (project) | at least 11% | 11.54% | ss_cold | tuning | extracted |
-| Desired mode after a re-enable (project) | at most 150 ns | 63 ns | ss_cold | reenable | extracted |
+| Desired mode after a re-enable (project) | at most 150 ns | 64 ns | ss_cold | reenable | extracted |
 | Tail Vds above Vds,sat (project) | at least 50 mV | 221 mV | ss_hot | headroom | extracted |
-| Prescaler ratio, 2.0 to 3.0 GHz at 0.3 Vpp loop EMF (project) | exactly 16 | 16 | every corner | prescaler | schematic clock path |
-| clk_p, clk_n swing into 50 fF, 2.0 to 3.0 GHz (project) | at least 0.4 Vpp | 0.753 Vpp | ss_hot | prescaler | schematic clock path |
+| Prescaler ratio, 2.0 to 3.0 GHz at 0.3 Vpp loop EMF (project) | exactly 16 | 16 | every corner | prescaler | carrier path extracted |
+| clk_p, clk_n swing into 50 fF, 2.0 to 3.0 GHz (project) | at least 0.4 Vpp | 0.675 Vpp | ss_hot, 3.0 GHz | prescaler | carrier path extracted |
+| Count against the div_clk edges between the ref_clk edges of the window (project) | within 1 count | 0 | every corner | system | whole macro, counter in d_cosim |
 | Parasitic-mode margin against the two-mode rule (project) | at least 0 | 0.275 | ss_hot | modes | extracted |
 | Lowest loop gain of the desired mode (project) | at least 2.5 | 2.681 | ss_hot | modes | extracted |
 | Ring supply current at code 01, vtune 0.9 V (project) | at most 8.8 mA at tt | 8.52 mA | tt | curves | extracted |
 
-Every row is met at the four corners. The phase-noise row holds by 8.9 dB at ss_cold and the stretch by 3.0 dB at tt. At the range crossings (signoff/crossings.toml in the same CI run) the desired mode's gain is 2.529 at ff_hot_highrc and the settling carrier 0.199% at the fast, hot crossings, both met, while the settling carrier at ss_cold_lowrc reads 0.527% against the project's 0.5% after five recorded attempts (doc/notes/crossings.md).
+Every row is met at the four corners. The phase-noise row holds by 8.9 dB at ss_cold and the stretch by 3.0 dB at tt. The carrier row now reads its carrier at a converged step (doc/notes/convergence.md), 11.3 MHz above the 20 ps reading of the CI run of b08f72f, so its margin to 2550 MHz is 40.6 MHz. At the range crossings (signoff/crossings.toml in the same CI run) the desired mode's gain is 2.529 at ff_hot_highrc and the settling carrier 0.202% at the fast, hot crossings, both met, while the settling carrier at ss_cold_lowrc reads 0.597% against the project's 0.5%; five recorded attempts brought it to 0.527%, and the finer carrier step, the coarser start-up noise kick and the extracted carrier path moved it to 0.597% with no design change (doc/notes/crossings.md).
 
 ## Phase noise and figure of merit
 
@@ -218,23 +219,23 @@ It routes with no violation in 837 cells (216 of them taps) and 7,029 um2 of cel
 
 model/belcross_model.sv models the macro for PLL and test-program simulation in SystemVerilog. Its carrier is f = 1 / (2 pi sqrt(L C)) with L = 1.92 nH and, for each band code, C = c_min + c_span / (1 + exp((vtune - v_mid) / v_width)). The swing is a line in vtune for each code. div_clk starts start_ns after en, the carrier's error decays from start_error to 0.5% at lock_ns, and each carrier period adds a Gaussian timing step of variance jitter_c / f, with jitter_c = L(df) df^2 / f0^2 from the phase-noise estimate. det_out follows the detector's fitted line, and count comes from fcount itself on the model's div_clk. The parameters are read from `+model_params=FILE`.
 
-The model bench fits the law at every corner on the extracted ring at six vtune points a code and checks it in Icarus at six more between them. It agrees within 0.127% at every check point and corner, and the production-window count on it is within 0.70 of the model's frequency (model bench, CI run of b08f72f).
+The model bench fits the law at every corner on the extracted ring at six vtune points a code and checks it in Icarus at six more between them, each point read at a 5 ps step. It agrees within 0.116% at every check point and corner, and the production-window count on it is within 0.75 of the model's frequency (model bench, CI run of dd1cd1c).
 
 | Corner | Code | c_min (pF) | c_span (pF) | v_mid (V) | v_width (V) |
 |---|---|---|---|---|---|
-| tt | 00 / 01 / 10 / 11 | 1.804 / 1.948 / 2.095 / 2.242 | 0.989 / 0.983 / 0.972 / 0.960 | 0.352 / 0.372 / 0.394 / 0.412 | 0.321 / 0.311 / 0.300 / 0.289 |
-| ss_cold | 00 / 01 / 10 / 11 | 1.917 / 2.083 / 2.252 / 2.421 | 0.909 / 0.901 / 0.896 / 0.889 | 0.319 / 0.324 / 0.321 / 0.316 | 0.297 / 0.282 / 0.268 / 0.253 |
-| ss_hot | 00 / 01 / 10 / 11 | 1.930 / 2.096 / 2.266 / 2.434 | 1.003 / 0.974 / 0.950 / 0.941 | 0.360 / 0.393 / 0.420 / 0.433 | 0.319 / 0.304 / 0.289 / 0.279 |
-| ff_cold | 00 / 01 / 10 / 11 | 1.679 / 1.803 / 1.930 / 2.055 | 0.961 / 0.965 / 0.962 / 0.967 | 0.333 / 0.346 / 0.364 / 0.374 | 0.323 / 0.315 / 0.305 / 0.299 |
+| tt | 00 / 01 / 10 / 11 | 1.798 / 1.942 / 2.089 / 2.235 | 0.965 / 0.961 / 0.955 / 0.955 | 0.368 / 0.386 / 0.404 / 0.414 | 0.316 / 0.306 / 0.296 / 0.288 |
+| ss_cold | 00 / 01 / 10 / 11 | 1.910 / 2.076 / 2.246 / 2.414 | 0.901 / 0.894 / 0.882 / 0.878 | 0.325 / 0.329 / 0.330 / 0.323 | 0.295 / 0.281 / 0.265 / 0.251 |
+| ss_hot | 00 / 01 / 10 / 11 | 1.924 / 2.090 / 2.259 / 2.427 | 0.973 / 0.960 / 0.954 / 0.947 | 0.378 / 0.401 / 0.416 / 0.428 | 0.313 / 0.301 / 0.291 / 0.281 |
+| ff_cold | 00 / 01 / 10 / 11 | 1.673 / 1.797 / 1.924 / 2.049 | 0.965 / 0.964 / 0.960 / 0.964 | 0.332 / 0.348 / 0.366 / 0.376 | 0.323 / 0.314 / 0.305 / 0.298 |
 
 | Corner | start_ns | lock_ns | start_error | jitter_c (s) | det_out at zero swing (V) | det_slope (V/Vpp) |
 |---|---|---|---|---|---|---|
-| tt | 44.5 | 99.1 | +3.67% | 2.34e-19 | 0.352 | 0.171 |
-| ss_cold | 57.0 | 111.7 | +2.13% | 3.30e-19 | 0.344 | 0.175 |
-| ss_hot | 51.9 | 132.0 | +3.20% | 1.99e-19 | 0.386 | 0.168 |
-| ff_cold | 34.8 | 72.3 | +3.49% | 3.05e-19 | 0.306 | 0.184 |
+| tt | 44.2 | 99.2 | +3.71% | 2.35e-19 | 0.352 | 0.171 |
+| ss_cold | 58.2 | 111.7 | +2.03% | 3.30e-19 | 0.344 | 0.175 |
+| ss_hot | 53.2 | 132.1 | +3.16% | 1.97e-19 | 0.386 | 0.168 |
+| ff_cold | 35.5 | 72.3 | +3.56% | 3.05e-19 | 0.306 | 0.184 |
 
-The lock times come from an enable run at code 01, vtune 0.9 V, and are counted against that run's own last carrier. That carrier sits up to 0.86% (ss_cold) above the settled start's, because the varactor channels still carry the tank's common-mode step for microseconds, so a PLL should expect a residual drift of that size after lock. jitter_c comes from an estimate at 8 kick phases, within 1 dB of the pnoise bench's 16.
+The lock times come from an enable run at code 01, vtune 0.9 V, and are counted against that run's own last carrier. That carrier sits up to 0.62% (ss_cold) above the settled start's, because the varactor channels still carry the tank's common-mode step for microseconds, so a PLL should expect a residual drift of that size after lock. jitter_c comes from an estimate at 8 kick phases, within 1 dB of the pnoise bench's 16.
 
 ![Model against the ring](img/model.png)
 
@@ -267,5 +268,5 @@ Nine leaves are drawn with the kit's device generators in Magic, pass DRC (KLayo
 ## Not done yet
 
 - The active ring's four leaves and the carrier path are drawn. ring_bias, the tank, the dampers, the corner star, the detector and the top level are not, and the macro's floor plan is not placed.
-- The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.527%), where the RC pulse timer is shortest (doc/notes/crossings.md).
+- The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.597%), where the RC pulse timer is shortest (doc/notes/crossings.md).
 - settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run of a copy of the startup bench (extracted ring, attempt 4 of doc/notes/crossings.md, before the 140 kohm timer), inside the row but not held by one.

@@ -88,12 +88,18 @@ default tolerance.
 
 ## Steps and windows of the benches
 
-| Bench | Carrier read | Step before | Step now | Settle before the read |
-|---|---|---|---|---|
-| system | 600 cycles from 100 ns | 20 ps | 5 ps, reltol 1e-5 | 100 ns from the settled start |
-| tuning | 10 cycles from 33 ns | 5 ps | 5 ps | a 30 ns tank-mean run, then 33 ns |
-| startup | 10 ns at 150 ns after en, and the settled reference's last 10 ns | 20 ps | 5 ps (nominal run only) | the enable run itself; 40 ns for the reference |
-| model | 6 ns from 20 ns at each point | 10 ps | 5 ps | 20 ns |
+| Bench | Carrier read | Step before | Step now | Settle before the read | One run at tt in CI, before and now |
+|---|---|---|---|---|---|
+| system | 600 cycles from 100 ns | 20 ps | 5 ps, reltol 1e-5 | 100 ns from the settled start | 1.9 and 3.9 min |
+| tuning | 10 cycles from 33 ns | 5 ps | 5 ps | a 30 ns tank-mean run, then 33 ns | 2.9 and 3.0 min |
+| startup | 10 ns at 150 ns after en, and the settled reference's last 10 ns | 20 ps | 5 ps (nominal run only) | the enable run itself; 40 ns for the reference | 3.3 and 2.8 min |
+| model | 6 ns from 20 ns at each point | 10 ps | 5 ps | 20 ns | 13.8 and 18.8 min |
+
+The times are those of the CI runs of commits b08f72f and dd1cd1c on a clean clone (README,
+Run times). The start-up bench's noise kick went from 20 to 40 ps samples at the same time,
+which more than paid for its finer step (doc/notes/startup.md). The model's 48 ring points
+took about 4.3 minutes at 10 ps and 6.6 minutes at 5 ps, in one run each at tt while
+other simulations shared the machine.
 
 - The start-up bench's mismatch samples read no carrier, so they keep the 20 ps step.
 - The model's points settle 20 ns, which reads 0.06% above the 40 ns window at tt. The

@@ -50,3 +50,4 @@ For comparison we ran the tt case (schematic) from a plain start (en high in the
 
 - The first version ran the tank mean run and the main run in one ngspice process, with `alterparam` and `reset` between them. Icarus can run only once in a process, so the counter of the main run reported "This VVP simulation has already run and can not be reused" and came up with no ports. Leaving the counter out of the short run with `.if` failed too, because `.if` makes ngspice evaluate the kit's unused models, whose parameters are never defined. We now run the short run as a second ngspice on the deck (`-D tank_run`), which writes the mean into tank_mean.cmd for the main run to source.
 - The gated edges were first counted as in the cosimulation smoke test, with a `meas` loop that stops on the first edge it cannot find. signoff treats that last failed measure as an error, because later lines use its name. The edges are now found from the sampled div_clk and gate vectors, with no measure that can fail.
+- With the main run at 2.5 ps and the default Newton tolerance, one CI run on a clean clone of commit 0444dff, which shared the machine with four other simulations, voided every system row: ngspice had not finished after the bench's 10-minute bound at any corner. The run now steps at 5 ps at reltol 1e-5 (about 4 minutes alone at tt), and its bound is 40 minutes, so a machine three times slower still finishes it. The pnoise and model benches' bounds went to 90 and 120 minutes for the same reason.
