@@ -109,4 +109,4 @@ tests/faults/divider_clock_crossed.patch joins the two clock trees of the first 
 - `signoff sim` refuses an extraction that does not match the schematic, so the faulty merged netlist was given as the cell's schematic in a private configuration. The prescaler bench at tt then gave divide_count 4 to 8 and div_cycles_min 4.3 to 8 instead of 16.
 - As a `[[fault]]` with `fails = "spec:clock_path_ratio"` in a private configuration (`signoff run CONFIG --only spec,faults -j 1`), the ratio row caught it (5 cycles at tt) when cml_divider_first had no `extracted` key and signoff extracted the patched layout itself. With the `extracted` key the row gave no value at any corner, since the patched netlist no longer matches the schematic, and the fault counted as not caught.
 
-signoff/clock.toml therefore gives cml_divider_first no extracted key, and in the CI run of dd1cd1c the fault failed clock_path_ratio at every corner (5 to 9 carrier cycles a div_clk period).
+signoff/clock.toml therefore gives cml_divider_first no extracted key, and in the CI run of dd1cd1c the fault failed clock_path_ratio: 12 values from 5 to 9 carrier cycles a div_clk period, every one outside the row, 5 at tt.
