@@ -3,14 +3,15 @@ Plan review
 
 The plan was reviewed before design started, by reading and hand calculation, and a
 second review of the plan followed later. The first cut and the plan's drawn stage were
-reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). The model and
-controller stage added rows M1 to M4, found while the model bench, the controller's flow and
-their faults were built. Rows DR23 to DR31 come from a review of the finished specification;
-the carrier-path stage closes DR23 and DR24, and the others wait for the bias, phase-noise
-and detector stages. We keep each fault that held for the plan below, with the run or
-test that now covers it. Status is that of the runs named in
-``README.md``; a covering run that has not been built yet is marked *open* and stands
-in ``signoff/pending``.
+reviewed again before the active ring was drawn (rows R1 to R6 and DR19 to DR22). The
+model and controller stage added rows M1 to M4, found while the model bench, the
+controller's flow and their faults were built, and M5 came from a run of the carrier
+path without a carrier. Rows DR23 to DR31 come from a review of the finished
+specification; the carrier-path stage closes DR23 and DR24, and the others wait for the
+bias, phase-noise and detector stages. We keep each fault that held for the plan below,
+with the run or test that now covers it. Status is that of the runs named in
+``README.md``; a covering run that has not been built yet is marked *open*, and an open
+row whose figure is missed also stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,9 @@ in ``signoff/pending``.
        bench's figure at tt), the faulty law stops the bench after its check, and the
        start-up noise kick steps every 20 ps instead of 10 ps.
      - bench times in ``README.md``; done
+   * - M5
+     - With no carrier, div_clk ran at 309 to 438 MHz (scratch run, extracted carrier
+       path), above the counter's 200 MHz timing constraint.
+     - too_high for a dead ring not shown
+     - The datasheet says so; a counter case from a free-running chain.
+     - open: the detector stage

@@ -83,7 +83,7 @@ Rows of our own, from the plan review:
 
 | Row | Limit | Worst | At | View |
 |---|---|---|---|---|
-| Carrier 150 ns after en against the settled carrier | at most 0.5% | 0.217% | ss_cold | extracted ring |
+| Carrier 150 ns after en against the settled carrier, code 11, Vtune 0.2 V | at most 0.5% | 0.217% | ss_cold | extracted ring |
 | Tuning of every band code over Vtune | at least 11% | 11.54% | ss_cold | extracted ring |
 | Parasitic-mode margin against the two-mode rule | at least 0 | 0.275 | ss_hot | extracted ring |
 | Desired-mode small-signal gain, lowest | at least 2.5 | 2.681 | ss_hot | extracted ring |

@@ -10,7 +10,7 @@ Every figure below comes from ngspice, except the model's and the counter's layo
 |---|---|---|
 | vdd, vss | supply | one domain |
 | iref | input | 200 uA sunk into the mirror diode |
-| en | input | CMOS, high enables the ring, the buffer and the prescaler |
+| en | input | CMOS, high enables the ring, the buffer and the prescaler. Must rise after vdd is within 1.71 to 1.89 V |
 | test_en | input | CMOS, high enables the peak detector |
 | band[1:0] | input | CMOS, static band code (band1, band0 in the netlist). A set bit adds capacitance and lowers the carrier |
 | vtune | input | 0.2 to 1.6 V, varactor gates only. The carrier rises with vtune |
@@ -47,7 +47,7 @@ The other pairings that the ranges allow (fast at 85 C and 1.71 V; slow transist
 
 ## Operation
 
-When en rises, ring_bias precharges its bias lines during a pulse and the ring starts in the desired mode, with neighbouring slab ends in antiphase. The nominal setting is band code 01 at vtune 0.9 V. A band code is chosen for each part, and vtune then sets the carrier, where the later PLL will close its loop. The codes that span 2.45 to 2.55 GHz over the whole vtune range are listed below (curves bench, extracted ring; tt from the CI run of commit b08f72f, the other corners from one `signoff sim` run each of the same design). A slow part must use code 00.
+When en rises, ring_bias precharges its bias lines during a pulse and the ring starts in the desired mode, with neighbouring slab ends in antiphase. en must rise after vdd is within 1.71 to 1.89 V. Tied high, or raised with the supply, it leaves the bias lines unprecharged and the carrier off its settled value for microseconds. The nominal setting is band code 01 at vtune 0.9 V. A band code is chosen for each part, and vtune then sets the carrier, where the later PLL will close its loop. The codes that span 2.45 to 2.55 GHz over the whole vtune range are listed below (curves bench, extracted ring; tt from the CI run of commit b08f72f, the other corners from one `signoff sim` run each of the same design). A slow part must use code 00.
 
 | Corner | Codes that span 2.45 to 2.55 GHz | Steepest tuning slope (MHz/V) | Ring supply current at code 01, vtune 0.9 V (mA) |
 |---|---|---|---|
@@ -69,7 +69,7 @@ The curves flatten above about 1.2 V, where the varactors leave inversion. At tt
 
 ![Carrier against vtune at each band code](img/tuning.png)
 
-After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. From the 50% point of en, the desired mode holds from 44 ns (ff_cold) to 88 ns (ss_cold) at code 11, vtune 0.2 V, the slowest start, and the carrier is within 0.217% of its settled value 150 ns after en at every corner (startup bench, CI run of commit dd1cd1c). At the nominal setting the model bench's enable runs give the lock times listed under the model below.
+After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. At code 11, vtune 0.2 V, the slowest start, the desired mode holds from 44 ns (ff_cold) to 88 ns (ss_cold) after the 50% point of en, and 150 ns after en the carrier is within 0.217% of its settled value at every corner (startup bench, CI run of commit dd1cd1c). At the nominal setting the carrier 150 ns after en is up to 0.62% (ss_cold) above its settled value (model bench, same run), and the model bench's enable runs give the lock times listed under the model below.
 
 ![Core 0 port from enable](img/startup.png)
 
@@ -100,7 +100,7 @@ Limits are the specification's, except the rows marked as the project's own. Res
 | Setup slack, slow and fast, 5% derate | at least 0 ns | 0.371 ns | slow | flow | routed counter, sky130_fd_sc_hd |
 | Hold slack, slow and fast, 5% derate | at least 0 ns | 0.109 ns | fast | flow | routed counter, sky130_fd_sc_hd |
 | Routing violations | 0 | 0 | | flow | routed counter |
-| Carrier 150 ns after en against settled (project) | at most 0.5% | 0.217% | ss_cold | startup | extracted |
+| Carrier 150 ns after en against settled, code 11, vtune 0.2 V (project) | at most 0.5% | 0.217% | ss_cold | startup | extracted |
 | Tuning of every code over vtune (project) | at least 11% | 11.54% | ss_cold | tuning | extracted |
 | Desired mode after a re-enable (project) | at most 150 ns | 64 ns | ss_cold | reenable | extracted |
 | Tail Vds above Vds,sat (project) | at least 50 mV | 221 mV | ss_hot | headroom | extracted |
@@ -163,7 +163,7 @@ The first divider's sensitivity curve gives the smallest differential clock that
 
 (sensitivity bench, tt and ss_hot, extracted and schematic, `make sensitivity` on commit a19ee9c.)
 
-With en high and no carrier on the loop, the dividers run at their own frequency. By the self-oscillation above, div_clk would then run near 310 to 360 MHz, as a 5.0 to 5.8 GHz carrier would, so a ring that never started reads too_high rather than 0. This is an estimate from the sensitivity bench; the chain was not run without a carrier.
+With en high and no carrier on the loop, the dividers run at their own frequency. In one scratch run of the extracted carrier path with no loop signal (not a bench of the project), div_clk ran at 309 MHz at ss_hot, 358 MHz at tt and 438 MHz at ff_cold. The counter's timing is closed for div_clk at 200 MHz only, and no run of the project has counted a free-running chain, so a ring that never started is not shown to read too_high.
 
 ## Test mode
 
@@ -235,7 +235,7 @@ The model bench fits the law at every corner on the extracted ring at six vtune 
 | ss_hot | 53.2 | 132.1 | +3.16% | 1.97e-19 | 0.386 | 0.168 |
 | ff_cold | 35.5 | 72.3 | +3.56% | 3.05e-19 | 0.306 | 0.184 |
 
-The lock times come from an enable run at code 01, vtune 0.9 V, and are counted against that run's own last carrier. That carrier sits up to 0.62% (ss_cold) above the settled start's, because the varactor channels still carry the tank's common-mode step for microseconds, so a PLL should expect a residual drift of that size after lock. jitter_c comes from an estimate at 8 kick phases, within 1 dB of the pnoise bench's 16.
+The lock times come from an enable run at code 01, vtune 0.9 V, and are counted against that run's own last carrier. That carrier sits above the settled start's by the offset given under Operation, because the varactor channels still carry the tank's common-mode step for microseconds. A PLL should expect a residual drift of that size after lock. jitter_c comes from an estimate at 8 kick phases, within 1 dB of the pnoise bench's 16.
 
 ![Model against the ring](img/model.png)
 
@@ -269,4 +269,4 @@ Nine leaves are drawn with the kit's device generators in Magic, pass DRC (KLayo
 
 - The active ring's four leaves and the carrier path are drawn. ring_bias, the tank, the dampers, the corner star, the detector and the top level are not, and the macro's floor plan is not placed.
 - The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.597%), where the RC pulse timer is shortest (doc/notes/crossings.md).
-- settle_error is judged at code 11, vtune 0.2 V. At the nominal setting the carrier 150 ns after enable was 0.459% off at ss_cold in one scratch run of a copy of the startup bench (extracted ring, attempt 4 of doc/notes/crossings.md, before the 140 kohm timer), inside the row but not held by one.
+- At the nominal setting (code 01, vtune 0.9 V) the carrier 150 ns after en misses the project's 0.5% at ss_cold (0.62%, model bench). settle_error is judged at code 11, vtune 0.2 V only, so no row holds the nominal setting.

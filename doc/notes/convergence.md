@@ -105,3 +105,23 @@ other simulations shared the machine.
 - The model's points settle 20 ns, which reads 0.06% above the 40 ns window at tt. The
   model's rows compare the law with those same points, so the settle sets only how close
   the law lies to the settled ring; we kept it.
+
+## Varactor pumping in long runs
+
+In ngspice the pfet_01v8 varactor (136 fingers of w=5, l=0.35) pumps a DC current into
+its terminals under a 2.5 GHz swing on its channel, although its own DC currents
+(junction, gate) are at the picoampere level. Two linear capacitors in its place pump
+nothing. With 0.55 V of swing the pumped current depends on the step, and gear
+integration gives about the same (scratch runs, not benches of the project):
+
+| Maximum step | Pumped current |
+|---|---|
+| 8 ps | 66 nA |
+| 4 ps | 46 nA |
+| 1 ps | 450 nA |
+| 0.5 ps | 2 uA |
+
+Through the channels' 246 kohm and vch's 100 kohm this walks the bias lines by tens of
+millivolts over microseconds. The carrier at the end of a free run several microseconds
+long is therefore not a settled value, and a check of the settled reference against a
+long enable run has to allow for it.

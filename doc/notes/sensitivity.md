@@ -132,4 +132,4 @@ As an estimate, at a fixed 0.6 V swing and fixed capacitance the self-oscillatio
 ## Open points
 
 - The curve has not been run at ss_cold or ff_cold, nor with mismatch.
-- With no carrier the first divider runs free, and div_clk then comes at the self-oscillation over 8 (about 310 to 360 MHz), as a carrier of 5.0 to 5.8 GHz would give. No bench has run the chain without a carrier.
+- With no carrier the first divider runs free, and div_clk comes at its self-oscillation over 8. The datasheet's carrier-path section gives the rates of a scratch run without a carrier, up to 438 MHz at ff_cold. No bench runs the chain without a carrier.
