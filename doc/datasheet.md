@@ -69,7 +69,7 @@ The curves flatten above about 1.2 V, where the varactors leave inversion. At tt
 
 ![Carrier against vtune at each band code](img/tuning.png)
 
-After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. At code 11, vtune 0.2 V, the slowest start, the desired mode holds from 44 ns (ff_cold) to 88 ns (ss_cold) after the 50% point of en, and 150 ns after en the carrier is within 0.217% of its settled value at every corner (startup bench, CI run of commit dd1cd1c). At the nominal setting the carrier 150 ns after en is up to 0.62% (ss_cold) above its settled value (model bench, same run), and the model bench's enable runs give the lock times listed under the model below.
+After en rises the ring is quiet while ring_bias precharges its lines, then grows in the desired mode and settles. At code 11, vtune 0.2 V, the slowest start, the desired mode holds from 44 ns (ff_cold) to 88 ns (ss_cold) after the 50% point of en, and 150 ns after en the carrier is within 0.217% of its settled value at every corner (startup bench, extracted ring, CI run of commit dd1cd1c). At the nominal setting the carrier 150 ns after en is up to 0.62% (ss_cold) above its settled value (model bench's enable run, extracted ring, same CI run), and the model bench's enable runs give the lock times listed under the model below.
 
 ![Core 0 port from enable](img/startup.png)
 
@@ -163,7 +163,7 @@ The first divider's sensitivity curve gives the smallest differential clock that
 
 (sensitivity bench, tt and ss_hot, extracted and schematic, `make sensitivity` on commit a19ee9c.)
 
-With en high and no carrier on the loop, the dividers run at their own frequency. In one scratch run of the extracted carrier path with no loop signal (not a bench of the project), div_clk ran at 309 MHz at ss_hot, 358 MHz at tt and 438 MHz at ff_cold. The counter's timing is closed for div_clk at 200 MHz only, and no run of the project has counted a free-running chain, so a ring that never started is not shown to read too_high.
+With en high and no carrier on the loop, the dividers run at their own frequency. In one scratch run of the extracted carrier path with no loop signal (made outside the project's benches, deck not kept), div_clk ran at 309 MHz at ss_hot, 358 MHz at tt and 438 MHz at ff_cold. The counter's timing is closed for div_clk at 200 MHz only, and no run of the project has counted a free-running chain, so a ring that never started is not shown to read too_high.
 
 ## Test mode
 
@@ -269,4 +269,4 @@ Nine leaves are drawn with the kit's device generators in Magic, pass DRC (KLayo
 
 - The active ring's four leaves and the carrier path are drawn. ring_bias, the tank, the dampers, the corner star, the detector and the top level are not, and the macro's floor plan is not placed.
 - The carrier 150 ns after enable misses the project's 0.5% at slow, cold transistors with low-R, low-C passives (0.597%), where the RC pulse timer is shortest (doc/notes/crossings.md).
-- At the nominal setting (code 01, vtune 0.9 V) the carrier 150 ns after en misses the project's 0.5% at ss_cold (0.62%, model bench). settle_error is judged at code 11, vtune 0.2 V only, so no row holds the nominal setting.
+- At the nominal setting (code 01, vtune 0.9 V) the carrier 150 ns after en misses the project's 0.5% at ss_cold (0.62%, model bench, extracted ring, CI run of dd1cd1c). settle_error is judged at code 11, vtune 0.2 V only, so no row holds the nominal setting.

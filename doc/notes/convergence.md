@@ -112,7 +112,8 @@ In ngspice the pfet_01v8 varactor (136 fingers of w=5, l=0.35) pumps a DC curren
 its terminals under a 2.5 GHz swing on its channel, although its own DC currents
 (junction, gate) are at the picoampere level. Two linear capacitors in its place pump
 nothing. With 0.55 V of swing the pumped current depends on the step, and gear
-integration gives about the same (scratch runs, not benches of the project):
+integration gives about the same (scratch runs of the kit's device model alone, made
+outside the project's benches, decks not kept):
 
 | Maximum step | Pumped current |
 |---|---|

@@ -92,3 +92,4 @@ tests/logic/fcount_reset_tb.sv holds rst_n low with every input unknown, then re
 - The bench first read done on the ref_clk edge, before the flops had moved, and so measured every latency one cycle long. It now reads the outputs 1 ns after the edge.
 - The count was first sampled one ref_clk cycle after the gate fell and loaded a cycle before the flags, so it was exact only above 100 MHz. The slow div_clk case lost the last increment in 11 of its 16 measurements (17 failed checks). The sample now waits one more cycle, and the count and flags are loaded together, so done still rises at S0 + 7 + W.
 - Icarus rounds each half period of the behavioural div_clk to 1 ps, so 5.3333 ns runs as 5.334 ns. A window of 128 at that period read 479 against an expected 480.0 once the cases before it had moved the div_clk phase, and the bench now computes the expected count from the rounded period.
+- A ring that never started was taken to read too_high, from an estimate of the free-running prescaler at 310 to 360 MHz. A scratch run of the extracted carrier path with no loop signal (deck not kept) gave div_clk at 309 MHz at ss_hot, 358 MHz at tt and 438 MHz at ff_cold. Every one of these is above the 200 MHz for which the counter's timing is closed, and no run has counted a free-running chain, so too_high for a dead ring is not shown. No fix yet. A counter case from a free-running chain, or a faster div_clk constraint, is review row M5.

@@ -102,3 +102,31 @@ schematic, wall times while other simulations ran):
 The carriers rose by about 0.09% with the finer step, as the convergence runs predict.
 The start moved by 2 ns and the settling figure by 0.03 points with the kick's new
 realisation, inside the 0.2 points we already read it to.
+
+## The nominal setting settles slower than the row's setting
+settle_error is judged at code 11, vtune 0.2 V. At the nominal setting (code 01, vtune
+0.9 V) the model bench's enable run holds a carrier up to 0.62% above the settled start at
+ss_cold from about 110 ns on (CI run of dd1cd1c, extracted ring), over the project's
+0.5%. A scratch run of the whole macro at tt (extracted ring and carrier path, iref
+200 uA, vtune from 1 kohm, 50 fF on clk_p and clk_n, 5 pF and 1 Mohm on det_out, deck not
+kept) read 0.43% against the same macro with vch, vgn, vtail and the eight varactor
+channels held at their generators' DC values.
+
+- Cause: the varactor channels still carry the tank's common-mode step behind their
+  246 kohm resistors when the pulse ends (doc/notes/model.md).
+- Fix: none tried yet. The planned repair is a precharge that ends on the ring's
+  amplitude (review row DR27), in the bias and precharge stage, which also adds a row at
+  the nominal setting. Until then the datasheet gives the miss under Not done yet.
+
+## en raised with the supply
+With en tied high, or its driver following the supply, the pulse timer runs while vdd is
+still low and the bias lines are not precharged to their values. In a scratch power-up
+run at ss_cold (code 11, vtune 0.2 V, a 500 ns supply ramp, deck not kept, view not
+recorded) the ring started near 1.3 V of supply, and 1.1 us after vdd reached 1.71 V it
+still ran 4.4% above a start from en, with vch creeping up by about 10 mV a microsecond
+from 1.22 V and vgn near 1.42 V and falling.
+
+- Cause: the RC pulse timer is not held while the supply is out of range.
+- Fix: for now en must rise after vdd is within 1.71 to 1.89 V (datasheet, Ports and
+  Operation), as every start-up bench does. Holding the timer until the supply and iref
+  are present, with a power-up bench, is review row DR31, in the bias and precharge stage.
